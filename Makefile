@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# Makefile  Luatic tables, benches, tests and sign-off
+# ----------------------------------------------------------------------------
+
+SHELL       := bash
+.SHELLFLAGS := -eo pipefail -c
+
+PYTHON ?= python3
+CONFIG ?= signoff/luatic.toml
+BENCH  ?= osc
+CORNER ?= tt
+
+.PHONY: all tables plots sim osc test signoff pending check clean
+
+all: tables
+
+# sizing tables
+tables: build/sizing/summary.txt
+
+build/sizing/summary.txt: sizing/sweep.py
+	$(PYTHON) sizing/sweep.py --out build/sizing
+
+plots: tables
+	$(PYTHON) sizing/plot.py --tables build/sizing --out doc/plots
+
+# one bench at one corner
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+osc:
+	signoff sim $(CONFIG) osc --corner tt
+
+# tests and sign-off
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	mkdir -p build
+	start=$$(date +%s); status=0; \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log || status=$$?; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s" | tee -a build/signoff-run.log; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: tables test
+	status=0; $(MAKE) signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,13 @@
+* osc: frequency, duty cycle and supply current at the reset trim code
+.param code=25
+.include bench/macro.spice
+
+vsup vsrc 0 pwl(0 0 10u {vdd})
+
+.control
+save v(clk) v(vdd) i(vsup) v(xdut.xvi.rtop)
+tran 20n 300u
+wrdata osc.txt v(clk) v(vdd) i(vsup)
+meas tran vr_v find v(xdut.xvi.rtop) at=299u
+.endc
+.end

@@ -1,0 +1,13 @@
+* startup: first full-swing clock edge and frequency settling from a supply ramp
+.param code=25
+.include bench/macro.spice
+
+vsup vsrc 0 pwl(0 0 10u {vdd})
+
+.control
+save v(clk) v(vdd) v(xdut.xvi.rtop)
+tran 20n 1.5m
+wrdata startup.txt v(clk) v(vdd)
+meas tran vr_v find v(xdut.xvi.rtop) at=1.49m
+.endc
+.end

@@ -1,0 +1,14 @@
+* supply: frequency at 1.8 V, 1.62 V and 1.98 V in one transient
+.param code=25
+.include bench/macro.spice
+
+* 1.8 V for 0.3 ms, then 1.62 V and 1.98 V for 0.2 ms each, 1 us steps
+vsup vsrc 0 pwl(0 0 10u 1.8 300u 1.8 301u 1.62 500u 1.62 501u 1.98 700u 1.98)
+
+.control
+save v(clk) v(vdd) v(xdut.xvi.rtop)
+tran 20n 700u
+wrdata supply.txt v(clk) v(vdd)
+meas tran vr_v find v(xdut.xvi.rtop) at=699u
+.endc
+.end

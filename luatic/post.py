@@ -1,0 +1,155 @@
+# ----------------------------------------------------------------------------
+# post.py  bench figures from the records a deck wrote
+# ----------------------------------------------------------------------------
+"""Print a bench's figures as `name = value` lines.
+
+    python3 -m luatic.post BENCH [--dir FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR, the run folder of the deck.  A missing or
+garbled record ends the script with an error and a non-zero status.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from luatic import measure
+from luatic.measure import MeasureError
+
+NOMINAL_HZ = 100e3
+MEASURE_FROM = 200e-6
+SUPPLY_LEVELS = (1.8, 1.62, 1.98)
+DRIFT_TEMPERATURES = (-40, 27, 105)
+
+# res_xhigh_po body coefficients of the kit's model card, which ngspice drops
+CARD_TNOM = 25.0
+CARD_TC2 = 2.7e-6
+SHEET_OHMS = {"low": 1700.0, "typ": 2000.0, "high": 2300.0}
+
+
+def card_tc1(sheet_ohms):
+    return -1.47e-3 - 5e-7 * sheet_ohms
+
+
+def show(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def loop(folder):
+    records = sorted(folder.glob("loop*.txt"))
+    if not records:
+        raise MeasureError(f"{folder}: no loop*.txt record")
+    margins = []
+    for record in records:
+        frequency_hz, (gain,) = measure.load_record(record, 1)
+        if not np.iscomplexobj(gain):
+            raise MeasureError(f"{record}: loop gain is not complex")
+        margin = measure.phase_margin(frequency_hz, gain)
+        label = record.stem[len("loop"):].strip("_") or "main"
+        show(f"phase_margin_{label}_deg", margin, 4)
+        show(f"unity_{label}_khz", measure.unity_frequency(frequency_hz, gain) / 1e3, 4)
+        margins.append(margin)
+    show("phase_margin_deg", min(margins), 4)
+
+
+def vi_start(folder):
+    times = []
+    for ramp in ("fast", "slow"):
+        time, (supply, current) = measure.load_record(folder / f"start_{ramp}.txt", 2)
+        settle = measure.current_settling(time, supply, np.abs(current))
+        show(f"settle_{ramp}_us", settle * 1e6, 4)
+        times.append(settle)
+    show("settle_us", max(times) * 1e6, 4)
+
+
+def osc(folder):
+    time, (clock, supply, current) = measure.load_record(folder / "osc.txt", 3)
+    threshold = float(np.mean(supply[time >= MEASURE_FROM])) / 2
+    show("freq_khz", measure.frequency(time, clock, threshold, MEASURE_FROM) / 1e3)
+    show("duty_pct", 100 * measure.duty_cycle(time, clock, threshold, MEASURE_FROM), 4)
+    drawn = measure.average_over_periods(time, np.abs(current), clock, threshold, MEASURE_FROM)
+    show("idd_ua", drawn * 1e6, 4)
+
+
+def supply(folder):
+    time, (clock, rail) = measure.load_record(folder / "supply.txt", 2)
+    found = {}
+    for level in SUPPLY_LEVELS:
+        held = np.nonzero(np.abs(rail - level) < 2e-3)[0]
+        if len(held) == 0:
+            raise MeasureError(f"supply never held at {level} V")
+        # the last contiguous stretch at this level, second half only
+        breaks = np.nonzero(np.diff(held) > 1)[0]
+        first = held[breaks[-1] + 1] if len(breaks) else held[0]
+        begin, end = time[first], time[held[-1]]
+        found[level] = measure.frequency(time, clock, level / 2, (begin + end) / 2, end)
+        show(f"freq_{int(round(level * 100))}_khz", found[level] / 1e3)
+    reference = found[1.8]
+    deviation = max(abs(found[level] / reference - 1) for level in SUPPLY_LEVELS)
+    show("deviation_pct", 100 * deviation, 4)
+
+
+def card_correction(temperature, sheet_ohms):
+    """Body resistance at temperature over its value at the card's tnom."""
+    delta = temperature - CARD_TNOM
+    return 1 + card_tc1(sheet_ohms) * delta + CARD_TC2 * delta ** 2
+
+
+def drift(folder, sheet_ohms):
+    simulated = {}
+    for temperature in DRIFT_TEMPERATURES:
+        label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
+        time, (clock, rail) = measure.load_record(folder / f"drift_{label}.txt", 2)
+        threshold = float(np.mean(rail[time >= MEASURE_FROM])) / 2
+        simulated[temperature] = measure.frequency(time, clock, threshold, MEASURE_FROM)
+        show(f"freq_{label}_khz", simulated[temperature] / 1e3)
+    corrected = {t: f / card_correction(t, sheet_ohms) for t, f in simulated.items()}
+    for temperature, value in corrected.items():
+        label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
+        show(f"freq_card_{label}_khz", value / 1e3)
+    show("deviation_sim_pct", 100 * max(abs(f / simulated[27] - 1) for f in simulated.values()), 4)
+    show("deviation_pct", 100 * max(abs(f / corrected[27] - 1) for f in corrected.values()), 4)
+
+
+def startup(folder):
+    time, (clock, rail) = measure.load_record(folder / "startup.txt", 2)
+    show("first_edge_us", measure.first_full_swing_edge(time, clock, rail) * 1e6, 4)
+    threshold = float(np.mean(rail[-max(1, len(rail) // 20):])) / 2
+    show("settle_us", measure.settling_time(time, clock, threshold, 0.01) * 1e6, 4)
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("bench", choices=["loop", "vi_start", "osc", "supply", "drift", "startup"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    folder = Path(args.dir)
+    try:
+        if args.bench == "drift":
+            res = os.environ.get("SIGNOFF_RES", "typ")
+            if res not in SHEET_OHMS:
+                raise MeasureError(f"unknown resistor corner {res!r}")
+            drift(folder, SHEET_OHMS[res])
+        else:
+            globals()[args.bench](folder)
+    except MeasureError as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

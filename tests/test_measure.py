@@ -1,0 +1,326 @@
+# ----------------------------------------------------------------------------
+# test_measure.py  known-answer tests of the bench measurements
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from luatic import measure, post, trim
+from luatic.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+
+
+def square(frequency_hz, duty, stop, start=0.0, step=5e-9, rise=5e-9):
+    """A clock of the given frequency and duty with finite edges."""
+    time = np.arange(0.0, stop, step)
+    phase = ((time - start) * frequency_hz) % 1.0
+    clock = np.where(phase < duty, VDD, 0.0)
+    clock[time < start] = 0.0
+    width = max(1, int(rise / step))
+    clock = np.convolve(clock, np.ones(width) / width, mode="same")
+    return time, clock
+
+
+def write_record(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+# ---------------------------------------------------------------------------
+# Records
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["garbled.txt", "three_columns.txt", "empty.txt", "other_scale.txt"])
+def test_bad_records_fail(name):
+    with pytest.raises(MeasureError):
+        measure.load_record(CASES / name, 2)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such record"):
+        measure.load_record(tmp_path / "absent.txt", 1)
+
+
+def test_complex_record(tmp_path):
+    frequency_hz = np.array([1.0, 10.0, 100.0])
+    path = tmp_path / "loop.txt"
+    np.savetxt(path, np.column_stack([frequency_hz, [3, 2, 1], [0, -1, -2]]))
+    scale, (gain,) = measure.load_record(path, 1)
+    assert np.allclose(scale, frequency_hz)
+    assert gain[1] == pytest.approx(2 - 1j)
+
+
+# ---------------------------------------------------------------------------
+# Clock figures
+# ---------------------------------------------------------------------------
+
+def test_frequency_known_answer():
+    time, clock = square(100e3, 0.5, 300e-6)
+    assert measure.frequency(time, clock, VDD / 2, 200e-6) == pytest.approx(100e3, rel=1e-4)
+
+
+def test_frequency_tells_a_factor_of_two():
+    time, clock = square(50e3, 0.5, 300e-6)
+    assert measure.frequency(time, clock, VDD / 2, 100e-6) == pytest.approx(50e3, rel=1e-4)
+
+
+def test_frequency_needs_two_edges():
+    time, clock = square(100e3, 0.5, 300e-6)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, clock, VDD / 2, 295e-6)
+
+
+def test_duty_is_high_time_not_low_time():
+    time, clock = square(100e3, 0.3, 300e-6)
+    assert measure.duty_cycle(time, clock, VDD / 2, 100e-6) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_average_over_periods():
+    time, clock = square(100e3, 0.5, 300e-6)
+    current = np.where(clock > VDD / 2, 3e-6, 1e-6)
+    assert measure.average_over_periods(time, current, clock, VDD / 2, 100e-6) == pytest.approx(2e-6, rel=2e-3)
+
+
+def test_settling_time_after_a_step():
+    time = np.arange(0.0, 1.5e-3, 5e-9)
+    # 90 kHz until 300 us, 100 kHz after
+    phase = np.where(time < 300e-6, time * 90e3, 300e-6 * 90e3 + (time - 300e-6) * 100e3)
+    clock = np.where(phase % 1.0 < 0.5, VDD, 0.0)
+    settle = measure.settling_time(time, clock, VDD / 2, 0.01)
+    assert 295e-6 < settle < 315e-6
+
+
+def test_settling_time_fails_when_never_settled():
+    time = np.arange(0.0, 1.5e-3, 5e-9)
+    # frequency keeps sweeping by 3% per period
+    phase = 100e3 * time + 3e10 * time ** 2
+    clock = np.where(phase % 1.0 < 0.5, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, clock, VDD / 2, 0.01)
+
+
+# ---------------------------------------------------------------------------
+# First edge
+# ---------------------------------------------------------------------------
+
+def ramp_supply(time, ramp=10e-6):
+    return np.clip(time / ramp, 0, 1) * VDD
+
+
+def test_first_edge_known_answer():
+    time = np.arange(0.0, 100e-6, 5e-9)
+    supply = ramp_supply(time)
+    clock = np.where(time > 40e-6, supply, 0.0)
+    edge = measure.first_full_swing_edge(time, clock, supply)
+    assert edge == pytest.approx(40e-6, abs=20e-9)
+
+
+def test_first_edge_ignores_a_clock_that_follows_the_ramp():
+    time = np.arange(0.0, 100e-6, 5e-9)
+    supply = ramp_supply(time)
+    # powers up high with the supply, falls at 30 us, rises at 35 us
+    clock = supply.copy()
+    clock[(time > 30e-6) & (time < 35e-6)] = 0.0
+    edge = measure.first_full_swing_edge(time, clock, supply)
+    assert edge == pytest.approx(30e-6, abs=20e-9)
+
+
+def test_first_edge_fails_without_an_edge():
+    time = np.arange(0.0, 100e-6, 5e-9)
+    supply = ramp_supply(time)
+    with pytest.raises(MeasureError, match="no full-swing"):
+        measure.first_full_swing_edge(time, supply.copy(), supply)
+
+
+def test_half_swing_is_no_edge():
+    time = np.arange(0.0, 100e-6, 5e-9)
+    supply = ramp_supply(time)
+    clock = np.where((time > 40e-6) & (time < 45e-6), 0.5 * VDD, 0.0)
+    clock = np.where(time > 60e-6, supply, clock)
+    edge = measure.first_full_swing_edge(time, clock, supply)
+    assert edge == pytest.approx(60e-6, abs=20e-9)
+
+
+# ---------------------------------------------------------------------------
+# Loops and bias
+# ---------------------------------------------------------------------------
+
+def two_pole(frequency_hz, gain, pole1, pole2):
+    s = 1j * frequency_hz
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def analytic_margin(gain, pole1, pole2):
+    grid = np.logspace(0, 12, 200001)
+    value = two_pole(grid, gain, pole1, pole2)
+    crossing = grid[np.argmin(np.abs(np.abs(value) - 1))]
+    return 180 - np.degrees(np.arctan(crossing / pole1) + np.arctan(crossing / pole2))
+
+
+def test_phase_margin_known_answer():
+    frequency_hz = np.logspace(0, 9, 901)
+    gain = two_pole(frequency_hz, 1e4, 10.0, 2e5)
+    expected = analytic_margin(1e4, 10.0, 2e5)
+    assert measure.phase_margin(frequency_hz, gain) == pytest.approx(expected, abs=0.5)
+    assert measure.unity_frequency(frequency_hz, gain) == pytest.approx(1e5, rel=0.1)
+
+
+def test_phase_margin_refuses_the_wrong_sign():
+    frequency_hz = np.logspace(0, 9, 901)
+    gain = -two_pole(frequency_hz, 1e4, 10.0, 2e5)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.phase_margin(frequency_hz, gain)
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency_hz = np.logspace(0, 3, 31)
+    gain = two_pole(frequency_hz, 1e4, 1e6, 1e7)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.phase_margin(frequency_hz, gain)
+
+
+def test_current_settling_known_answer():
+    time = np.arange(0.0, 150e-6, 10e-9)
+    supply = ramp_supply(time, 1e-6)
+    tau = 5e-6
+    current = 111e-9 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / tau))
+    # band of 1% entered when exp(-t/tau) = 0.01
+    settle = measure.current_settling(time, supply, current)
+    assert settle == pytest.approx(tau * np.log(100) + (1e-6 - 0.99e-6), abs=0.1e-6)
+
+
+def test_current_settling_fails_if_still_moving():
+    time = np.arange(0.0, 150e-6, 10e-9)
+    supply = ramp_supply(time, 1e-6)
+    current = 111e-9 * (1 + 0.05 * np.sin(time / 10e-6))
+    with pytest.raises(MeasureError):
+        measure.current_settling(time, supply, current)
+
+
+# ---------------------------------------------------------------------------
+# Bench figures, worst cases in both orders
+# ---------------------------------------------------------------------------
+
+def figures(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_vi_start_reports_the_slower_ramp(tmp_path, capsys, order):
+    time = np.arange(0.0, 150e-6, 10e-9)
+    supply = ramp_supply(time, 1e-6)
+    for ramp, tau in zip(order, (2e-6, 6e-6)):
+        current = 111e-9 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / tau))
+        write_record(tmp_path / f"start_{ramp}.txt", time, supply, current)
+    assert post.main(["vi_start", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["settle_us"] == pytest.approx(6 * np.log(100), abs=0.2)
+
+
+@pytest.mark.parametrize("order", [(1e5, 4e5), (4e5, 1e5)])
+def test_loop_reports_the_worst_margin(tmp_path, capsys, order):
+    frequency_hz = np.logspace(0, 9, 901)
+    for name, pole2 in zip(("transfer", "hold"), order):
+        gain = two_pole(frequency_hz, 1e4, 10.0, pole2)
+        np.savetxt(tmp_path / f"loop_{name}.txt",
+                   np.column_stack([frequency_hz, gain.real, gain.imag]))
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 0
+    worst = analytic_margin(1e4, 10.0, 1e5)
+    assert worst < analytic_margin(1e4, 10.0, 4e5) - 10
+    assert figures(capsys)["phase_margin_deg"] == pytest.approx(worst, abs=0.5)
+
+
+def test_loop_without_records_fails(tmp_path):
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 1
+
+
+def clock_from_frequencies(time, segments):
+    """Clock whose frequency is held at each (end_time, frequency) in turn."""
+    phase = np.zeros_like(time)
+    begin = 0.0
+    offset = 0.0
+    for end, frequency_hz in segments:
+        inside = (time >= begin) & (time < end)
+        phase[inside] = offset + (time[inside] - begin) * frequency_hz
+        offset += (end - begin) * frequency_hz
+        begin = end
+    return np.where(phase % 1.0 < 0.5, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("low, high", [(101e3, 99.5e3), (99.5e3, 101e3)])
+def test_supply_deviation_is_the_worst_step(tmp_path, capsys, low, high):
+    time = np.arange(0.0, 700e-6, 5e-9)
+    rail = np.select([time < 300e-6, time < 500e-6], [1.8, 1.62], 1.98)
+    clock = clock_from_frequencies(time, [(300e-6, 100e3), (500e-6, low), (700e-6 + 1e-9, high)])
+    write_record(tmp_path / "supply.txt", time, clock * rail, rail)
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["deviation_pct"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_drift_applies_the_card_coefficients(tmp_path, capsys, monkeypatch):
+    time = np.arange(0.0, 300e-6, 5e-9)
+    rail = np.full_like(time, 1.8)
+    for label in ("m40", "27", "105"):
+        clock = clock_from_frequencies(time, [(300e-6 + 1e-9, 100e3)])
+        write_record(tmp_path / f"drift_{label}.txt", time, clock * rail, rail)
+    monkeypatch.setenv("SIGNOFF_RES", "typ")
+    assert post.main(["drift", "--dir", str(tmp_path)]) == 0
+    values = figures(capsys)
+    assert values["deviation_sim_pct"] == pytest.approx(0.0, abs=0.01)
+    # tc1 -2.47e-3, tc2 2.7e-6 from 25 C: the body falls 18% at 105 C
+    expected = 100 * ((1 - 2.47e-3 * 2 + 2.7e-6 * 4) / (1 - 2.47e-3 * 80 + 2.7e-6 * 6400) - 1)
+    assert values["deviation_pct"] == pytest.approx(expected, abs=0.01)
+    assert values["deviation_pct"] == pytest.approx(21.4, abs=0.2)
+
+
+def test_drift_refuses_an_unknown_resistor_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RES", "middle")
+    assert post.main(["drift", "--dir", str(tmp_path)]) == 1
+
+
+def test_osc_figures(tmp_path, capsys):
+    time = np.arange(0.0, 300e-6, 5e-9)
+    rail = np.full_like(time, 1.8)
+    clock = clock_from_frequencies(time, [(300e-6 + 1e-9, 100e3)])
+    current = -np.where(clock > 0.5, 2e-6, 1e-6)
+    write_record(tmp_path / "osc.txt", time, clock * rail, rail, current)
+    assert post.main(["osc", "--dir", str(tmp_path)]) == 0
+    values = figures(capsys)
+    assert values["freq_khz"] == pytest.approx(100.0, rel=1e-4)
+    assert values["duty_pct"] == pytest.approx(50.0, abs=0.1)
+    assert values["idd_ua"] == pytest.approx(1.5, rel=5e-3)
+
+
+# ---------------------------------------------------------------------------
+# Trim search
+# ---------------------------------------------------------------------------
+
+def test_trim_first_code_follows_the_law():
+    # 10% fast at the reset code: R must grow by 10%, 10 codes of R0
+    assert trim.next_code(25, 110e3) == 35
+    assert trim.next_code(25, 90e3) == 15
+
+
+def test_trim_second_code_fits_the_offset():
+    law = lambda code: 7e6 / (70 + code)
+    first = trim.next_code(25, law(25))
+    assert trim.next_code(25, law(25), first, law(first)) == 0
+
+
+def test_trim_code_stays_in_range():
+    assert trim.next_code(25, 200e3) == 63
+    assert trim.next_code(25, 50e3) == 0
+
+
+def test_trim_refuses_a_dead_bus():
+    with pytest.raises(MeasureError):
+        trim.next_code(25, 100e3, 30, 100e3)
