@@ -5,20 +5,20 @@
 vsup vsrc 0 pwl(0 0 10u {vdd})
 
 .control
-save v(clk) v(vdd) v(xdut.xvi.rtop)
+save v(clk) v(vdd) v(xdut.xvi.top)
 option temp=-40
 tran 20n 300u
 wrdata drift_m40.txt v(clk) v(vdd)
-meas tran vr_m40_v find v(xdut.xvi.rtop) at=299u
+meas tran vr_m40_v find v(xdut.xvi.top) at=299u
 reset
 option temp=27
 tran 20n 300u
 wrdata drift_27.txt v(clk) v(vdd)
-meas tran vr_v find v(xdut.xvi.rtop) at=299u
+meas tran vr_v find v(xdut.xvi.top) at=299u
 reset
 option temp=105
 tran 20n 300u
 wrdata drift_105.txt v(clk) v(vdd)
-meas tran vr_105_v find v(xdut.xvi.rtop) at=299u
+meas tran vr_105_v find v(xdut.xvi.top) at=299u
 .endc
 .end

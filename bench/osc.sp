@@ -5,9 +5,9 @@
 vsup vsrc 0 pwl(0 0 10u {vdd})
 
 .control
-save v(clk) v(vdd) i(vsup) v(xdut.xvi.rtop)
+save v(clk) v(vdd) i(vsup) v(xdut.xvi.top)
 tran 20n 300u
 wrdata osc.txt v(clk) v(vdd) i(vsup)
-meas tran vr_v find v(xdut.xvi.rtop) at=299u
+meas tran vr_v find v(xdut.xvi.top) at=299u
 .endc
 .end

@@ -5,9 +5,9 @@
 vsup vsrc 0 pwl(0 0 10u {vdd})
 
 .control
-save v(clk) v(vdd) v(xdut.xvi.rtop)
+save v(clk) v(vdd) v(xdut.xvi.top)
 tran 20n 1.5m
 wrdata startup.txt v(clk) v(vdd)
-meas tran vr_v find v(xdut.xvi.rtop) at=1.49m
+meas tran vr_v find v(xdut.xvi.top) at=1.49m
 .endc
 .end

@@ -23,6 +23,9 @@ NOMINAL_HZ = 100e3
 MEASURE_FROM = 200e-6
 SUPPLY_LEVELS = (1.8, 1.62, 1.98)
 DRIFT_TEMPERATURES = (-40, 27, 105)
+# windows around the forced overrun at 150 us to 152 us
+OVERRUN_BEFORE = (100e-6, 150e-6)
+OVERRUN_AFTER = (250e-6, 350e-6)
 
 # res_xhigh_po body coefficients of the kit's model card, which ngspice drops
 CARD_TNOM = 25.0
@@ -125,13 +128,26 @@ def startup(folder):
     show("settle_us", measure.settling_time(time, clock, threshold, 0.01) * 1e6, 4)
 
 
+def overrun(folder):
+    worst = 0.0
+    for ramp in ("a", "b"):
+        time, (clock, rail, _) = measure.load_record(folder / f"overrun_{ramp}.txt", 3)
+        threshold = float(np.mean(rail[time >= MEASURE_FROM])) / 2
+        before = measure.frequency(time, clock, threshold, OVERRUN_BEFORE[0], OVERRUN_BEFORE[1])
+        after = measure.frequency(time, clock, threshold, OVERRUN_AFTER[0], OVERRUN_AFTER[1])
+        deviation = abs(after / before - 1)
+        show(f"deviation_{ramp}_pct", 100 * deviation, 4)
+        worst = max(worst, deviation)
+    show("deviation_pct", 100 * worst, 4)
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=["loop", "vi_start", "osc", "supply", "drift", "startup"])
+    parser.add_argument("bench", choices=["loop", "vi_start", "osc", "supply", "drift", "startup", "overrun"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if not args.dir:

@@ -324,3 +324,23 @@ def test_trim_code_stays_in_range():
 def test_trim_refuses_a_dead_bus():
     with pytest.raises(MeasureError):
         trim.next_code(25, 100e3, 30, 100e3)
+
+
+@pytest.mark.parametrize("order", [(99e3, 100.5e3), (100.5e3, 99e3)])
+def test_overrun_reports_the_worse_recovery(tmp_path, capsys, order):
+    time = np.arange(0.0, 350e-6, 5e-9)
+    rail = np.full_like(time, 1.8)
+    for ramp, after in zip(("a", "b"), order):
+        clock = clock_from_frequencies(time, [(200e-6, 100e3), (350e-6 + 1e-9, after)])
+        write_record(tmp_path / f"overrun_{ramp}.txt", time, clock * rail, rail, rail / 3)
+    assert post.main(["overrun", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["deviation_pct"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_overrun_fails_on_a_dead_clock(tmp_path):
+    time = np.arange(0.0, 350e-6, 5e-9)
+    rail = np.full_like(time, 1.8)
+    clock = clock_from_frequencies(time, [(200e-6, 100e3), (350e-6 + 1e-9, 0.0)])
+    for ramp in ("a", "b"):
+        write_record(tmp_path / f"overrun_{ramp}.txt", time, clock * rail, rail, rail / 3)
+    assert post.main(["overrun", "--dir", str(tmp_path)]) == 1

@@ -1,0 +1,146 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  review findings, their fixes and coverage
+.. ----------------------------------------------------------------------------
+
+=========================
+Luatic design review
+=========================
+
+1. Plan review
+==============
+
+The plan was reviewed by reading, before design work, against the
+specification and the kit's model cards. Each finding below is kept with its
+failing case, its severity, the fix taken into the design, and the bench, row
+or test that now covers it. Bench names are those of ``signoff/luatic.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The plain pfet_01v8 threshold (-1.06 V, -1.16 V at -40 C) leaves no
+       room at 1.62 V for the mirror diode above the follower or for a tail
+       above a 0.5 V input pair, so I falls and follows VDD.
+     - high
+     - Every analog PMOS is a pfet_01v8_lvt, sized for its larger mismatch.
+     - Rows supply_sensitivity (at -40 C on every corner) and
+       vi_phase_margin at ss_cold; the ss_cold corner of every bench.
+   * - R2
+     - The summing node has no DC path. At power-up the open EA rails VTH,
+       no comparator fires and the oscillator stays dead; ea_loop would read
+       its margin at that railed point.
+     - high
+     - ARM (INIT, or an overrun) shorts CINT and holds the latch; every
+       transient bench starts from VDD at 0 V; ea_loop closes a DC path with a
+       corner below 1 Hz.
+     - Rows startup_first_edge and startup_settling; row
+       ea_loop_summing_node (within 10 mV of VREF); bench overrun (VTH forced
+       high, rows overrun_recovery and overrun_forcing_a/b).
+   * - R3
+     - A plain-PMOS mirror sized for a 0.2% share puts about 32 pF on IBIAS,
+       which slews for 250 us at power-up.
+     - high
+     - lvt mirror near gm/ID 6 and 300 um2 per device; a start-up leg sinks
+       at least 1 uA from IBIAS until the bias is up.
+     - Row bias_startup (bench vi_start, fast and slow supply ramps, current
+       read at a ramp copy); row mismatch_sigma with 30 samples.
+   * - R4
+     - ngspice drops the body temperature coefficient of res_xhigh_po. With
+       the card's coefficients the frequency moves by about +21% at 105 C,
+       so the drift row passes only through the omission.
+     - high (figure untrue)
+     - The drift bench reports deviation_pct with the card's body
+       coefficients applied to the simulated frequency, and the figure as
+       simulated under deviation_sim_pct. The row stays open until the
+       design meets it.
+     - Row temperature_drift; tests ``test_drift_applies_the_card_coefficients``.
+   * - R5
+     - A first-edge measure can fire during the supply ramp when CLK powers
+       up high and follows VDD.
+     - medium
+     - The first full-swing edge is the first CLK transition from 10% to
+       90% of VDD (or back) that starts after VDD reaches 95% of its final
+       value.
+     - Row startup_first_edge; test
+       ``test_first_edge_ignores_a_clock_that_follows_the_ramp``.
+   * - R6
+     - The supply-current budget left out C·V·f and the crossing current of
+       inverters after slow nodes.
+     - medium
+     - Budget by branch; long-channel or current-starved stages after every
+       slow node.
+     - Row supply_current, from a transient over whole periods.
+   * - R7
+     - The sign-off run costs more CPU than the plan first said.
+     - medium
+     - Runs counted from the lock; transients of 0.3 ms.
+     - CI log records the wall time of the sign-off run; CPU per bench in
+       the README.
+   * - R8
+     - The shortest half period is 2.85 us (code 0, res and cap low), not
+       3.6 us.
+     - low
+     - The transfer one-shot stays under a third of the half period.
+     - Listed in the crossing runs (``signoff/pending``, key crossing_runs).
+   * - R9
+     - A GATE slower than about 170 Hz saturates the 20-bit count.
+     - low
+     - GATE from 200 Hz; the counter saturates at all ones.
+     - Test logic not built yet (``signoff/pending``, key test_logic).
+
+2. Second review
+================
+
+A second reading of the plan raised the cases below. Each was checked by the
+shortest run that shows it where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After an overrun of ramp A, INIT holds the latch in the state that
+       ramps CA while RST_A stays open, so CA stays above 1 V and INIT never
+       releases. CLK is dead until the supply is cycled.
+     - high
+     - ARM closes both reset switches and shorts CINT, and is held for a
+       current-starved delay after the overrun clears, so VTH has settled
+       to VREF before ramp A starts again.
+     - Bench overrun (VTH forced above 1 V during ramp A, then ramp B),
+       rows overrun_recovery and overrun_forcing_a/b.
+   * - S2
+     - The temperature drift row passes at about 1% while the frequency
+       with the card's resistor coefficients moves by about 21%.
+     - high (figure untrue)
+     - drift.deviation_pct carries the card's coefficients; the row stays
+       in ``signoff/pending`` with its figure.
+     - Row temperature_drift.
+   * - S3
+     - Dropping TEST between trim readings can leave the count window open,
+       so the next count is too large.
+     - medium
+     - TEST low must clear the window, both counters and the shift register
+       asynchronously, with release synchronised in each domain; TRIM
+       changes only while TEST is low.
+     - Test logic not built yet; the rule stands in its pending row.
+
+3. Kit hazards found in design
+==============================
+
+The sizing tables showed that short pfet_01v8_lvt devices leak heavily at
+ff and 105 C (181 nA per um at L = 0.35 um, 0.44 nA per um at L = 4 um), and
+a plain pfet_01v8 at L = 0.15 um leaks 4.7 nA per um there. Logic and switch
+PMOS are therefore plain pfet_01v8 at L = 0.35 um or more, and lvt PMOS are
+used only in bias and signal paths at long L. Run: ``make tables``
+(``build/sizing/summary.txt``).
