@@ -2,7 +2,9 @@
 * macro.spice  Luatic with its bench sources and loads
 * ----------------------------------------------------------------------------
 * The deck that includes this file sets the trim code (param code) and
-* drives node vsrc with its supply waveform.
+* drives node vsrc with its supply waveform from 0 V. Its transients use
+* uic: the all-zero state is then the true operating point, and the solve it
+* skips is where the resistor model can run off to hundreds of volts.
 
 .include ip/luatic.spice
 

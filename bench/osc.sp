@@ -6,7 +6,7 @@ vsup vsrc 0 pwl(0 0 10u {vdd})
 
 .control
 save v(clk) v(vdd) i(vsup) v(xdut.xvi.top)
-tran 20n 300u
+tran 20n 300u uic
 wrdata osc.txt v(clk) v(vdd) i(vsup)
 meas tran vr_v find v(xdut.xvi.top) at=299u
 .endc

@@ -14,14 +14,14 @@ xforce xdut.xcore.vth fg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 
 .control
 save v(clk) v(vdd) v(xdut.xcore.vth) v(xdut.xvi.top)
-tran 20n 350u
+tran 20n 350u uic
 wrdata overrun_a.txt v(clk) v(vdd) v(xdut.xcore.vth)
 meas tran vth_forced_a_v max v(xdut.xcore.vth) from=150u to=160u
 meas tran vr_v find v(xdut.xvi.top) at=349u
 reset
 alterparam ramp=0
 reset
-tran 20n 350u
+tran 20n 350u uic
 wrdata overrun_b.txt v(clk) v(vdd) v(xdut.xcore.vth)
 meas tran vth_forced_b_v max v(xdut.xcore.vth) from=150u to=160u
 .endc

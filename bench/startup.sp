@@ -6,7 +6,7 @@ vsup vsrc 0 pwl(0 0 10u {vdd})
 
 .control
 save v(clk) v(vdd) v(xdut.xvi.top)
-tran 20n 1.5m
+tran 20n 1.5m uic
 wrdata startup.txt v(clk) v(vdd)
 meas tran vr_v find v(xdut.xvi.top) at=1.49m
 .endc

@@ -77,7 +77,11 @@ def osc(folder):
     threshold = float(np.mean(supply[time >= MEASURE_FROM])) / 2
     show("freq_khz", measure.frequency(time, clock, threshold, MEASURE_FROM) / 1e3)
     show("duty_pct", 100 * measure.duty_cycle(time, clock, threshold, MEASURE_FROM), 4)
-    drawn = measure.average_over_periods(time, np.abs(current), clock, threshold, MEASURE_FROM)
+    # the supply source reports current into its positive node, so the
+    # macro draws its negative; edges send spikes of both signs
+    drawn = -measure.average_over_periods(time, current, clock, threshold, MEASURE_FROM)
+    if drawn <= 0:
+        raise MeasureError(f"supply current averages {drawn:.3g} A, not a draw")
     show("idd_ua", drawn * 1e6, 4)
 
 

@@ -46,7 +46,7 @@ def deck(code, header, netlist, record):
         ".control",
         "set num_threads=1",
         "save v(clk) v(vdd)",
-        f"tran 20n {STOP}",
+        f"tran 20n {STOP} uic",
         f"wrdata {record} v(clk) v(vdd)",
         ".endc",
         ".end",

@@ -292,7 +292,12 @@ def test_osc_figures(tmp_path, capsys):
     rail = np.full_like(time, 1.8)
     clock = clock_from_frequencies(time, [(300e-6 + 1e-9, 100e3)])
     current = -np.where(clock > 0.5, 2e-6, 1e-6)
-    write_record(tmp_path / "osc.txt", time, clock * rail, rail, current)
+    # edge spikes of both signs that cancel over a period
+    spikes = np.zeros_like(time)
+    rises = np.nonzero(np.diff(clock) > 0)[0]
+    spikes[rises] = -90e-6
+    spikes[rises + 1] = 90e-6
+    write_record(tmp_path / "osc.txt", time, clock * rail, rail, current + spikes)
     assert post.main(["osc", "--dir", str(tmp_path)]) == 0
     values = figures(capsys)
     assert values["freq_khz"] == pytest.approx(100.0, rel=1e-4)
@@ -344,3 +349,11 @@ def test_overrun_fails_on_a_dead_clock(tmp_path):
     for ramp in ("a", "b"):
         write_record(tmp_path / f"overrun_{ramp}.txt", time, clock * rail, rail, rail / 3)
     assert post.main(["overrun", "--dir", str(tmp_path)]) == 1
+
+
+def test_osc_refuses_a_current_of_the_wrong_sign(tmp_path):
+    time = np.arange(0.0, 300e-6, 5e-9)
+    rail = np.full_like(time, 1.8)
+    clock = clock_from_frequencies(time, [(300e-6 + 1e-9, 100e3)])
+    write_record(tmp_path / "osc.txt", time, clock * rail, rail, np.full_like(time, 1e-6))
+    assert post.main(["osc", "--dir", str(tmp_path)]) == 1
