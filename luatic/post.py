@@ -22,10 +22,11 @@ from luatic.measure import MeasureError
 NOMINAL_HZ = 100e3
 MEASURE_FROM = 200e-6
 SUPPLY_LEVELS = (1.8, 1.62, 1.98)
+# the levels are 180 mV apart; edge currents move the rail by about 1 mV
+SUPPLY_BAND = 20e-3
 DRIFT_TEMPERATURES = (-40, 27, 105)
-# windows around the forced overrun at 150 us to 152 us
-OVERRUN_BEFORE = (100e-6, 150e-6)
-OVERRUN_AFTER = (250e-6, 350e-6)
+# frequency windows around the overruns forced at 200 us (ramp A) and 300 us (ramp B)
+OVERRUN_WINDOWS = {"before": (150e-6, 200e-6), "a": (250e-6, 300e-6), "b": (350e-6, 400e-6)}
 
 # res_xhigh_po body coefficients of the kit's model card, which ngspice drops
 CARD_TNOM = 25.0
@@ -89,13 +90,14 @@ def supply(folder):
     time, (clock, rail) = measure.load_record(folder / "supply.txt", 2)
     found = {}
     for level in SUPPLY_LEVELS:
-        held = np.nonzero(np.abs(rail - level) < 2e-3)[0]
+        held = np.nonzero(np.abs(rail - level) < SUPPLY_BAND)[0]
         if len(held) == 0:
             raise MeasureError(f"supply never held at {level} V")
-        # the last contiguous stretch at this level, second half only
-        breaks = np.nonzero(np.diff(held) > 1)[0]
-        first = held[breaks[-1] + 1] if len(breaks) else held[0]
-        begin, end = time[first], time[held[-1]]
+        # the longest stretch at this level (the steps pass through the
+        # others), second half only
+        pieces = np.split(held, np.nonzero(np.diff(held) > 1)[0] + 1)
+        longest = max(pieces, key=lambda piece: time[piece[-1]] - time[piece[0]])
+        begin, end = time[longest[0]], time[longest[-1]]
         found[level] = measure.frequency(time, clock, level / 2, (begin + end) / 2, end)
         show(f"freq_{int(round(level * 100))}_khz", found[level] / 1e3)
     reference = found[1.8]
@@ -133,12 +135,12 @@ def startup(folder):
 
 
 def overrun(folder):
+    time, (clock, rail, _) = measure.load_record(folder / "overrun.txt", 3)
+    threshold = float(np.mean(rail[time >= MEASURE_FROM])) / 2
+    before = measure.frequency(time, clock, threshold, *OVERRUN_WINDOWS["before"])
     worst = 0.0
     for ramp in ("a", "b"):
-        time, (clock, rail, _) = measure.load_record(folder / f"overrun_{ramp}.txt", 3)
-        threshold = float(np.mean(rail[time >= MEASURE_FROM])) / 2
-        before = measure.frequency(time, clock, threshold, OVERRUN_BEFORE[0], OVERRUN_BEFORE[1])
-        after = measure.frequency(time, clock, threshold, OVERRUN_AFTER[0], OVERRUN_AFTER[1])
+        after = measure.frequency(time, clock, threshold, *OVERRUN_WINDOWS[ramp])
         deviation = abs(after / before - 1)
         show(f"deviation_{ramp}_pct", 100 * deviation, 4)
         worst = max(worst, deviation)

@@ -259,7 +259,10 @@ def clock_from_frequencies(time, segments):
 @pytest.mark.parametrize("low, high", [(101e3, 99.5e3), (99.5e3, 101e3)])
 def test_supply_deviation_is_the_worst_step(tmp_path, capsys, low, high):
     time = np.arange(0.0, 700e-6, 5e-9)
-    rail = np.select([time < 300e-6, time < 500e-6], [1.8, 1.62], 1.98)
+    # 1 us steps pass through 1.8 V on the way from 1.62 V to 1.98 V; 1 mV of edge noise
+    rail = np.interp(time, [0, 10e-6, 300e-6, 301e-6, 500e-6, 501e-6, 700e-6],
+                     [0, 1.8, 1.8, 1.62, 1.62, 1.98, 1.98])
+    rail += 1e-3 * np.sin(time * 2e7)
     clock = clock_from_frequencies(time, [(300e-6, 100e3), (500e-6, low), (700e-6 + 1e-9, high)])
     write_record(tmp_path / "supply.txt", time, clock * rail, rail)
     assert post.main(["supply", "--dir", str(tmp_path)]) == 0
@@ -333,21 +336,19 @@ def test_trim_refuses_a_dead_bus():
 
 @pytest.mark.parametrize("order", [(99e3, 100.5e3), (100.5e3, 99e3)])
 def test_overrun_reports_the_worse_recovery(tmp_path, capsys, order):
-    time = np.arange(0.0, 350e-6, 5e-9)
+    time = np.arange(0.0, 400e-6, 5e-9)
     rail = np.full_like(time, 1.8)
-    for ramp, after in zip(("a", "b"), order):
-        clock = clock_from_frequencies(time, [(200e-6, 100e3), (350e-6 + 1e-9, after)])
-        write_record(tmp_path / f"overrun_{ramp}.txt", time, clock * rail, rail, rail / 3)
+    clock = clock_from_frequencies(time, [(200e-6, 100e3), (300e-6, order[0]), (400e-6 + 1e-9, order[1])])
+    write_record(tmp_path / "overrun.txt", time, clock * rail, rail, rail / 3)
     assert post.main(["overrun", "--dir", str(tmp_path)]) == 0
     assert figures(capsys)["deviation_pct"] == pytest.approx(1.0, abs=0.02)
 
 
 def test_overrun_fails_on_a_dead_clock(tmp_path):
-    time = np.arange(0.0, 350e-6, 5e-9)
+    time = np.arange(0.0, 400e-6, 5e-9)
     rail = np.full_like(time, 1.8)
-    clock = clock_from_frequencies(time, [(200e-6, 100e3), (350e-6 + 1e-9, 0.0)])
-    for ramp in ("a", "b"):
-        write_record(tmp_path / f"overrun_{ramp}.txt", time, clock * rail, rail, rail / 3)
+    clock = clock_from_frequencies(time, [(200e-6, 100e3), (400e-6 + 1e-9, 0.0)])
+    write_record(tmp_path / "overrun.txt", time, clock * rail, rail, rail / 3)
     assert post.main(["overrun", "--dir", str(tmp_path)]) == 1
 
 
