@@ -2,9 +2,9 @@
 .include ip/luatic_vi.spice
 .include ip/luatic_ea.spice
 .include ip/luatic_cmp.spice
-* A lower gmin keeps the 1 TOhm junction shunts off SUM, which would
-* otherwise bend the loop phase below 10 Hz.
-.option num_threads=1 gmin=1e-14
+* The default gmin puts 1 TOhm across every junction on SUM, which bends the
+* loop phase below 10 Hz. 1e-15 moves those shunts out of the sweep.
+.option num_threads=1 gmin=1e-15
 
 * ----------------------------------------------------------------------------
 * Supply, reference and trim code 25
@@ -53,8 +53,10 @@ lfb     vth     sum     1e15
 xcint   sum vth sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 xcsa    csa 0   sky130_fd_pr__cap_mim_m3_1 w=7.07  l=7.07
 xcsb    csb 0   sky130_fd_pr__cap_mim_m3_1 w=7.07  l=7.07
-rcsa    csa     vrefs   1e15
-rcsb    csb     vrefs   1e15
+* An open switch leaves CS floating, which stops the operating point at ff,
+* so each CS is parked at SUM through 1 TOhm.
+rcsa    csa     sum     1e12
+rcsb    csb     sum     1e12
 
 * transfer switches and the integrator short
 xxfra   csa xfra sum 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

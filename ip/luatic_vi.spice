@@ -145,11 +145,12 @@ CWT    TOP   VSS 20f ; wire estimate, string top to follower and amplifier
 * ----------------------------------------------------------------------------
 * Trimmed resistor
 * ----------------------------------------------------------------------------
-* R0 is 100 units of length lunit. One unit of 30.5 um on w 1.41 is 45 kOhm
-* at 2000 ohm/sq, so R0 = 4.5 MOhm, and the 4300 um2 drawn keeps the mismatch
-* near 0.07%. The length is a subcircuit parameter and not a .param line
+* R0 is 100 units of length lunit. One unit of 29.06 um on w 1.41 is about
+* 43 kOhm at 2000 ohm/sq, so R0 is about 4.3 MOhm, which centres code 25 on
+* 100 kHz with the timing capacitance of the core at tt. The 4100 um2 of R0
+* keeps the mismatch near 0.07%. The length is a subcircuit parameter and not a .param line
 * because a .param inside a subcircuit that is read twice stops ngspice.
-.subckt luatic_vi_res VDD VSS TOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 lunit=30.5
+.subckt luatic_vi_res VDD VSS TOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 lunit=29.06
 
 * fixed part
 XRF1   TOP  RF1  VSS sky130_fd_pr__res_xhigh_po w=1.41 l={25*lunit}
