@@ -45,9 +45,10 @@ def deck(code, header, netlist, record):
         "vsup vsrc 0 pwl(0 0 10u {vdd})",
         ".control",
         "set num_threads=1",
-        "save v(clk) v(vdd)",
+        "save v(clk) v(vdd) v(xdut.xvi.top)",
         f"tran 20n {STOP} uic",
         f"wrdata {record} v(clk) v(vdd)",
+        f"meas tran vr_v find v(xdut.xvi.top) at={STOP * 0.99:g}",
         ".endc",
         ".end",
         ""])
@@ -61,6 +62,11 @@ def simulate(code, folder, header, netlist):
     (folder / f"trim_{code}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed at code {code}, see trim_{code}.log")
+    voltages = [line.split("=")[1].split()[0] for line in result.stdout.splitlines()
+                if line.startswith("vr_v ")]
+    if len(voltages) != 1:
+        raise MeasureError(f"no voltage across R at code {code}, see trim_{code}.log")
+    print(f"vr_code{code}_v = {float(voltages[0]):.5g}")
     time, (clock, supply) = measure.load_record(record, 2)
     threshold = float(supply[-1]) / 2
     frequency_hz = measure.frequency(time, clock, threshold, MEASURE_FROM)
