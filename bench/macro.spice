@@ -8,6 +8,11 @@
 
 .include ip/luatic.spice
 
+* Gear integration: with the trapezoidal rule at a 20 ns step the
+* cross-coupled phase latch rang and flipped back within one step, which
+* gave 14 ns to 1.4 us clock pulses at ss_cold and ff_hot.
+.option method=gear
+
 * supply and reference
 rsup  vsrc  vdd  10
 vref  vrefs 0    pwl(0 0 10u 0.5)

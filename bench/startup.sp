@@ -4,9 +4,14 @@
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 
+* A 2 ns step limit: at 20 ns the solver let the phase latch change state in
+* one step, about once in 400 us, with all its inputs still, which cut a
+* phase short and moved the settling figure (see the design failures,
+* short clock phases). It costs about five times the run time.
+
 .control
 save v(clk) v(vdd) v(xdut.xvi.top)
-tran 20n 1.5m uic
+tran 20n 1.5m 0 2n uic
 wrdata startup.txt v(clk) v(vdd)
 meas tran vr_v find v(xdut.xvi.top) at=1.49m
 .endc

@@ -97,8 +97,12 @@ or test that now covers it. Bench names are those of ``signoff/luatic.toml``.
 2. Second review
 ================
 
-A second reading of the plan raised the cases below. Each was checked by the
-shortest run that shows it where the part exists.
+A second reading of the plan raised the cases below, found by reading and
+not by simulation. The INIT rule of S1 was never built as the plan first
+wrote it: the circuit had ARM closing both reset switches from its first cut,
+and the overrun bench forces the case on that circuit at every corner. S2 was
+checked with the drift bench at every corner. S3 concerns the test logic,
+which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -115,10 +119,12 @@ shortest run that shows it where the part exists.
        releases. CLK is dead until the supply is cycled.
      - high
      - ARM closes both reset switches and shorts CINT, and is held for a
-       current-starved delay after the overrun clears, so VTH has settled
-       to VREF before ramp A starts again.
-     - Bench overrun (VTH forced above 1 V during ramp A, then ramp B),
-       rows overrun_recovery and overrun_forcing_a/b.
+       current-starved delay (15 us at tt) after the overrun clears. The
+       clock resumes at every corner; at tt VTH has not yet settled to
+       VREF when ARM releases, and row overrun_recovery stays open there.
+     - Bench overrun (VTH forced above 1 V during ramp A, then ramp B,
+       until ARM is seen), rows overrun_forcing_a/b, overrun_caught_a/b and
+       overrun_recovery.
    * - S2
      - The temperature drift row passes at about 1% while the frequency
        with the card's resistor coefficients moves by about 21%.

@@ -54,9 +54,10 @@ follower (63.7 degrees at ff_hot in ``ea_loop``), but its first stage starts
 cold: the gates of its NMOS load mirror (about 1 pF) charge from the 44 nA
 tail in about 10 us after the bias is up, and ARM holds for only about 5 us
 after INIT falls. The rows still pass (startup_settling 125 us at tt), and
-an overrun, which finds the amplifier biased, recovers within the hold. Not
-fixed in this cut; a hold that ends on VTH reaching VREF instead of on a
-timer would remove it. Run: a scratch copy of ``osc`` at tt saving ARM, VTH,
+an overrun, which finds the amplifier biased, recovers within the hold. The
+hold is now 15 us at tt (see 2.3), which outlasts the cold start; a hold
+that ends on VTH reaching VREF instead of on a timer would remove the case
+at every corner and is not built yet. Run: a scratch copy of ``osc`` at tt saving ARM, VTH,
 SUM and the first-stage nodes of the amplifier over the first 20 us.
 
 2.2 INIT does not assert on a slow supply ramp at ff_hot
@@ -68,6 +69,35 @@ never goes high. ARM is then held only by the overrun detectors until the
 bias is up. The startup bench ramps the supply in 10 us and is not affected.
 This stays open in ``signoff/pending`` (key slow_ramp_init). Run:
 ``signoff sim vi_start`` at ff_hot.
+
+2.3 Slow recovery of VTH after an overrun
+-----------------------------------------
+
+With the overrun really forced (3.7), VTH was far from VREF when ARM
+released, and the frequency was still 4.1% (tt) and 6.9% (ss_cold) from
+its value before the overrun 25 us to 75 us after the forcing window
+(row overrun_recovery, limit 1%). At the start of ARM, SUM holds about 1 V
+from the forced transfers, so the amplifier, now a follower through the
+CINT short, pulls VTH and SUM to 0 V. It then lifts them only at the slew of
+its 57 nA output load into its own 0.7 pF of input gate on SUM, about
+0.08 V/us, and its slow first-stage mirror lets it overshoot. ARM held for
+5 us at tt, so VTH left ARM between 0.26 V and 0.55 V, and SUM away from
+VREF. Attempts, each with ``signoff sim overrun`` at the corners named:
+
+- Four mirror units (0.44 uA) added to the amplifier output under ARM:
+  0.93% at tt, 2.27% at ss_cold, 0.50% at ff_hot. The follower rang at
+  about 1 MHz under ARM (0.41 V to 0.68 V), so SUM still left ARM 47 mV
+  from VREF. Removed.
+- One mirror unit under ARM: at tt VTH sat at 0 V for 1.5 us, then
+  overshot to 0.75 V at the release. Removed without a corner run.
+- ARM hold from 5 us to 15 us at tt (hold capacitor 85 fF to 255 fF):
+  1.65% at tt, 0.86% at ss_cold, 0.02% at ff_hot. VTH still overshoots to
+  0.87 V under ARM at tt and leaves ARM at 0.59 V. Kept; the first edge at
+  tt moved from 18.4 us to 28.8 us (limit 50 us).
+
+The row stays open at tt in ``signoff/pending``. A hold that ends on VTH
+settling at VREF, or an amplifier that settles as a follower within the
+hold, is the next step.
 
 3. Benches and measurements
 ===========================
@@ -113,3 +143,75 @@ Under the sign-off's compatibility mode the EA loop bench needed gmin
 stepping at every corner, and at ff_hot the operating point failed with the
 sampling capacitors floating. The bench parks each CS at SUM through
 1 TOhm and sets gmin to 1e-15. Run: ``signoff sim ea_loop`` at ff_hot.
+
+3.6 Clock pulses from trapezoidal ringing in the phase latch
+------------------------------------------------------------
+
+The first full sign-off run gave a duty cycle of 46.2% at ss_cold (one
+1.4 us half period at 283 us), a supply deviation of 1.39% at ff_hot and
+-40 C, an overrun recovery of 16.9% at ff_hot and no settled frequency in
+the startup run at ff_hot. Each came from clock pulses of 14 ns to 1.4 us.
+Saving the latch nodes at ff_hot showed a true CMPA edge setting the latch
+to phase B, then LB falling and LA rising one 20 ns step later with CMPB,
+ARM and CMPA all low, and node voltages alternating by about 40 mV from
+step to step: the ringing of the trapezoidal rule across the cross-coupled
+gates. The same overrun deck with Gear integration at the same step had no
+short half period, and the ss_cold osc deck with a 2 ns step limit had none
+in 300 us. Every transient bench now runs with Gear integration (in
+``bench/macro.spice``). Gear did not remove every short phase at ss_cold;
+see 3.8. At tt the frequency moved by 0.01% (100.01 kHz
+against 99.997 kHz) and the supply current by 3% (0.921 uA against
+0.891 uA, the trapezoidal figure carrying the ringing). Runs: the first
+``signoff run``; scratch copies of ``osc`` and ``overrun`` with their latch
+nodes saved, at ss_cold and ff_hot, and ``osc`` at tt with both methods at
+20 ns, 5 ns and 2 ns step limits.
+
+3.7 Ramp-B forcing window missed the ramp at tt
+-----------------------------------------------
+
+The overrun deck forced VTH only while CLK was low inside a 2 us window.
+After R0 was centred, CLK stayed high through the whole window at tt, VTH
+reached only 0.49 V, and row overrun_forcing_b failed. Each window is now
+8 us long, more than the longest half period at any corner. Run: the first
+``signoff run``.
+
+3.8 Short clock phases left at ss_cold and ff_hot
+-------------------------------------------------
+
+Under Gear integration short clock phases remain, about one in 400 us at
+ss_cold: a phase of 1.35 us (0.68 us at ff_hot), which is the width of the
+transfer pulse, or a clock pulse of 6 ns to 8 ns. In the ss_cold startup run
+one at 1169 us sets the settling figure to 1239 us (limit 1000 us); in the
+ss_cold osc run one at 258 us gives 78.9 kHz and a duty cycle of 53.5%
+against 76.8 kHz and 50.0% in runs without one.
+
+Saving the latch, its inputs and the transfer-pulse chain at one of them
+(osc at ss_cold, 259.29 us) showed: the timer detector of the running
+pulse had fallen to 0.74 V; in the next step, 8 ns long, the latch went
+from phase B to phase A while CMPA, CMPB, ARM and ARM_N stayed at their
+rails at both ends of the step; the new phase then reset the timer and
+ended the pulse. At the other 116 falls of that pulse in the same run the
+solver took steps of 0.1 ns to 0.7 ns and the latch nodes did not move by
+1 mV. Nothing but the supply joins that chain to the latch. Attempts, each
+on a scratch copy of a bench at ss_cold, counting short phases after
+100 us:
+
+- reltol 1e-4: startup, one in 1.5 ms, and twice the run time.
+- trtol 1: startup, five in 1.5 ms; osc, none in 0.3 ms.
+- chgtol 1e-16, so that the error control sees femtofarad nodes:
+  startup, four in 1.5 ms.
+- A 5 ns step limit: startup, one in 1.5 ms.
+- 1 nF from VDD to ground, and the supply resistance from 10 Ohm to
+  1 Ohm: startup, four and three in 1.5 ms, so the supply does not carry it.
+- Trapezoidal integration with a 2 ns step limit (before the Gear change):
+  osc, none in 0.3 ms, which is too short a run to decide.
+- Gear with a 2 ns step limit: startup, none in 1.5 ms, where the runs
+  above give three to five; settling 159 us. The run took 21 CPU minutes
+  against about 4.
+
+The solver is the likely cause, but a circuit cause is not ruled out.
+startup now runs with the 2 ns limit. The other transient benches keep a
+20 ns step, which the 30-minute sign-off can afford, and osc prints the
+number of short phases in its window (row osc_short_phases), which reads 1
+at ss_cold. Both stay open in ``signoff/pending`` (key short_phase_ss_cold
+and row osc_short_phases).

@@ -144,8 +144,11 @@ XHS1 HS1       IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 a
 XHS2 HS2       IBIAS HS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHS3 HS3       IBIAS HS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHS4 HOLD_FEED IBIAS HS3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 85 fF MIM at 2.0 fF/um2, 5.0 us to the detector threshold (tt)
-XHC HOLD_RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* 255 fF MIM at 2.0 fF/um2, 15 us to the detector threshold (tt). Under ARM
+* the amplifier follows through the CINT short and lifts its own 0.7 pF of
+* input gate on SUM from a 57 nA load, 0.08 V/us: from the 0 V that an
+* overrun leaves, VTH needs about 11 us to settle at VREF (tt).
+XHC HOLD_RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29
 XHT REQ HOLD_FEED HOLD_RAMP HOLD_DONE HOLD_PENDING VDD VSS luatic_latch_timer
 
 * arm

@@ -78,6 +78,7 @@ def osc(folder):
     threshold = float(np.mean(supply[time >= MEASURE_FROM])) / 2
     show("freq_khz", measure.frequency(time, clock, threshold, MEASURE_FROM) / 1e3)
     show("duty_pct", 100 * measure.duty_cycle(time, clock, threshold, MEASURE_FROM), 4)
+    show("short_phases", measure.short_phases(time, clock, threshold, MEASURE_FROM))
     # the supply source reports current into its positive node, so the
     # macro draws its negative; edges send spikes of both signs
     drawn = -measure.average_over_periods(time, current, clock, threshold, MEASURE_FROM)

@@ -81,6 +81,31 @@ def test_duty_is_high_time_not_low_time():
     assert measure.duty_cycle(time, clock, VDD / 2, 100e-6) == pytest.approx(0.3, abs=1e-3)
 
 
+def test_short_phases_counts_a_flip_and_back():
+    time, clock = square(100e3, 0.5, 300e-6)
+    # a 0.5 us high pulse early in the low phase from 255 us to 260 us
+    clock = np.where((time > 255.5e-6) & (time < 256e-6), VDD, clock)
+    assert measure.short_phases(time, clock, VDD / 2, 200e-6) == 2
+
+
+def test_short_phases_none_in_a_clean_clock():
+    time, clock = square(100e3, 0.3, 300e-6)
+    assert measure.short_phases(time, clock, VDD / 2, 200e-6) == 0
+
+
+def test_short_phases_sees_a_halved_phase():
+    time, clock = square(100e3, 0.5, 300e-6)
+    # the high phase from 250 us ends at 252.4 us, not 255 us
+    clock = np.where((time > 252.4e-6) & (time < 255e-6), 0.0, clock)
+    assert measure.short_phases(time, clock, VDD / 2, 200e-6) == 1
+
+
+def test_short_phases_needs_edges():
+    time, clock = square(100e3, 0.5, 300e-6)
+    with pytest.raises(MeasureError):
+        measure.short_phases(time, clock, VDD / 2, 290e-6)
+
+
 def test_average_over_periods():
     time, clock = square(100e3, 0.5, 300e-6)
     current = np.where(clock > VDD / 2, 3e-6, 1e-6)
@@ -305,6 +330,7 @@ def test_osc_figures(tmp_path, capsys):
     values = figures(capsys)
     assert values["freq_khz"] == pytest.approx(100.0, rel=1e-4)
     assert values["duty_pct"] == pytest.approx(50.0, abs=0.1)
+    assert values["short_phases"] == 0
     assert values["idd_ua"] == pytest.approx(1.5, rel=5e-3)
 
 

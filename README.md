@@ -10,7 +10,7 @@ fires at the threshold VTH and toggles an SR latch. A switched-capacitor
 integrator around a two-stage error amplifier with indirect compensation
 compares each sampled ramp peak with VREF and moves VTH until the two agree,
 so comparator delay and offset drop out and the period is 2·R·C. A 6-bit
-static bus trims R over ±25%.
+static bus trims R from 0.75·R0 to 1.38·R0.
 
 The circuits are hand-written SPICE on the kit's transistors, resistors and
 capacitors, sized from gm/ID and delay tables that `sizing/sweep.py` builds
