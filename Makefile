@@ -9,6 +9,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/luatic.toml
 BENCH  ?= osc
 CORNER ?= tt
+SAMPLES ?= 0
 
 .PHONY: all tables plots sim osc test signoff pending check clean
 
@@ -24,11 +25,12 @@ plots: tables
 	$(PYTHON) sizing/plot.py --tables build/sizing --out doc/plots
 
 # one bench at one corner
+# mismatch samples are left out unless SAMPLES is given
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 osc:
-	signoff sim $(CONFIG) osc --corner tt
+	signoff sim $(CONFIG) osc --corner tt --samples 0
 
 # tests and sign-off
 test:
