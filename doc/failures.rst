@@ -103,9 +103,10 @@ hold, is the next step.
 ---------------------------------------
 
 In the 30 mismatch samples of ``osc`` at tt the two half periods differ by
-up to 16% (4.57 us against 5.38 us in one sample), so the duty cycle spreads
-from 47.3% to 54.0% (sigma 1.8%), while the frequency holds to 0.53% sigma
-over mean. The loop sets the sum of the two ramp peaks, not each one, so
+up to 0.8 us (4.57 us against 5.38 us in one sample), so the duty cycle
+spreads from 47.3% to 54.0% (sigma 1.8%), while the frequency holds to
+0.53% sigma over mean. Seven samples had a short phase (3.8), one of them
+inside the measured window. The loop sets the sum of the two ramp peaks, not each one, so
 what differs between the A and B sides (the two ramp copies, the two
 comparators and the two capacitors) stays in the duty cycle. The duty-cycle
 row is a stretch row at the corners and has no mismatch run; nothing
