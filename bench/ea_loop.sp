@@ -81,116 +81,39 @@ let vr = v(xvi.top)
 echo "vr_v = $&vr"
 let vddv = v(vdd)
 set vddval = "$&vddv"
-set pmworst = 180
 
 * Each case runs a voltage and a current injection at the break and combines
 * them as Middlebrook's double injection, lg = (Tv Ti - 1)/(Tv + Ti + 2),
-* because the INN gate is no small load next to CINT.
-
-* ----------------------------------------------------------------------------
-* Transfer: CS on SUM
-* ----------------------------------------------------------------------------
-alter @vxfra[dc] = $vddval
-alter @varm[dc] = 0
-alter @vinj[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 40 1 1g
-let tv = -v(sum)/v(inn)
-set tvplot = $curplot
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 40 1 1g
-let ti = i(vinj)/(1 - i(vinj))
-let tvc = {$tvplot}.tv
-let lg = (tvc*ti - 1)/(tvc + ti + 2)
-wrdata loop_transfer.txt lg
-let lgdb = db(lg)
-let lgph = 180/pi*cph(lg)
-meas ac fcross when lgdb=0 fall=1
-meas ac phcross find lgph at=fcross
-let pm = 180 + phcross
-if pm < $pmworst
-  set pmworst = "$&pm"
+* because the INN gate is no small load next to CINT. Transfer puts CS on
+* SUM, hold opens both transfer switches, and the follower cases close the
+* CINT short of ARM. The post script reads the margins from the records.
+set xfrs = ( 1 0 1 0 )
+set arms = ( 0 0 1 1 )
+foreach case transfer hold follower_transfer follower_hold
+  if $xfrs[1] = 1
+    alter @vxfra[dc] = $vddval
+  else
+    alter @vxfra[dc] = 0
+  end
+  if $arms[1] = 1
+    alter @varm[dc] = $vddval
+  else
+    alter @varm[dc] = 0
+  end
+  shift xfrs
+  shift arms
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 40 1 1g
+  let tv = -v(sum)/v(inn)
+  set tvplot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 40 1 1g
+  let ti = i(vinj)/(1 - i(vinj))
+  let tvc = {$tvplot}.tv
+  let lg = (tvc*ti - 1)/(tvc + ti + 2)
+  wrdata loop_{$case}.txt lg
 end
-
-* ----------------------------------------------------------------------------
-* Hold: both transfer switches open
-* ----------------------------------------------------------------------------
-alter @vxfra[dc] = 0
-alter @varm[dc] = 0
-alter @vinj[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 40 1 1g
-let tv = -v(sum)/v(inn)
-set tvplot = $curplot
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 40 1 1g
-let ti = i(vinj)/(1 - i(vinj))
-let tvc = {$tvplot}.tv
-let lg = (tvc*ti - 1)/(tvc + ti + 2)
-wrdata loop_hold.txt lg
-let lgdb = db(lg)
-let lgph = 180/pi*cph(lg)
-meas ac fcross when lgdb=0 fall=1
-meas ac phcross find lgph at=fcross
-let pm = 180 + phcross
-if pm < $pmworst
-  set pmworst = "$&pm"
-end
-
-* ----------------------------------------------------------------------------
-* Follower under ARM, CS on SUM
-* ----------------------------------------------------------------------------
-alter @vxfra[dc] = $vddval
-alter @varm[dc] = $vddval
-alter @vinj[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 40 1 1g
-let tv = -v(sum)/v(inn)
-set tvplot = $curplot
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 40 1 1g
-let ti = i(vinj)/(1 - i(vinj))
-let tvc = {$tvplot}.tv
-let lg = (tvc*ti - 1)/(tvc + ti + 2)
-wrdata loop_follower_transfer.txt lg
-let lgdb = db(lg)
-let lgph = 180/pi*cph(lg)
-meas ac fcross when lgdb=0 fall=1
-meas ac phcross find lgph at=fcross
-let pm = 180 + phcross
-if pm < $pmworst
-  set pmworst = "$&pm"
-end
-
-* ----------------------------------------------------------------------------
-* Follower under ARM, transfer switches open
-* ----------------------------------------------------------------------------
-alter @vxfra[dc] = 0
-alter @varm[dc] = $vddval
-alter @vinj[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 40 1 1g
-let tv = -v(sum)/v(inn)
-set tvplot = $curplot
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 40 1 1g
-let ti = i(vinj)/(1 - i(vinj))
-let tvc = {$tvplot}.tv
-let lg = (tvc*ti - 1)/(tvc + ti + 2)
-wrdata loop_follower_hold.txt lg
-let lgdb = db(lg)
-let lgph = 180/pi*cph(lg)
-meas ac fcross when lgdb=0 fall=1
-meas ac phcross find lgph at=fcross
-let pm = 180 + phcross
-if pm < $pmworst
-  set pmworst = "$&pm"
-end
-
-echo "pm_check_deg = $pmworst"
 .endc
 .end

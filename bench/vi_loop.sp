@@ -61,15 +61,8 @@ ac dec 40 0.01 100meg
 let lg = -v(out)/v(gate)
 wrdata loop.txt lg
 
+* the post script reads the margin and the unity frequency from the record
 let lgdb = db(lg)
-let lgph = 180/pi*cph(lg)
-meas ac fcross when lgdb=0
-meas ac phcross find lgph at=fcross
-meas ac dcgain find lgdb at=0.01
-let pm = 180 + phcross
-let fc = fcross/1000
-echo "pm_check_deg = $&pm"
-echo "ugf_khz = $&fc"
-echo "dc_gain_db = $&dcgain"
+meas ac dc_gain_db find lgdb at=0.01
 .endc
 .end

@@ -25,7 +25,8 @@ SUPPLY_LEVELS = (1.8, 1.62, 1.98)
 # the levels are 180 mV apart; edge currents move the rail by about 1 mV
 SUPPLY_BAND = 20e-3
 DRIFT_TEMPERATURES = (-40, 27, 105)
-# frequency windows around the overruns forced at 200 us (ramp A) and 300 us (ramp B)
+# frequency windows around the overruns forced from 200 us (ramp A) and 300 us
+# (ramp B); bench/overrun.sp forces inside 25 us windows that start there
 OVERRUN_WINDOWS = {"before": (150e-6, 200e-6), "a": (250e-6, 300e-6), "b": (350e-6, 400e-6)}
 
 # res_xhigh_po body coefficients of the kit's model card, which ngspice drops
