@@ -10,7 +10,10 @@ Luatic design review
 ==============
 
 The plan was reviewed by reading, before design work, against the
-specification and the kit's model cards. Each finding below is kept with its
+specification and the kit's model cards. The figures in the failing cases
+are hand calculations from the plan and the model cards, not simulation
+results; the runs that now cover them are named in the last column and made
+on the schematic. Each finding below is kept with its
 failing case, its severity, the fix taken into the design, and the bench, row
 or test that now covers it. Bench names are those of ``signoff/luatic.toml``.
 
@@ -148,5 +151,5 @@ The sizing tables showed that short pfet_01v8_lvt devices leak heavily at
 ff and 105 C (181 nA per um at L = 0.35 um, 0.44 nA per um at L = 4 um), and
 a plain pfet_01v8 at L = 0.15 um leaks 4.7 nA per um there. Logic and switch
 PMOS are therefore plain pfet_01v8 at L = 0.35 um or more, and lvt PMOS are
-used only in bias and signal paths at long L. Run: ``make tables``
+used only in bias and signal paths at long L. Run: ``make tables``, device sweeps on the kit's models
 (``build/sizing/summary.txt``).

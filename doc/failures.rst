@@ -8,7 +8,10 @@ Luatic design failures
 
 Each failure met in design is kept here with its cause, its fix and the run
 that showed it. Runs named ``signoff sim BENCH`` were made with
-``signoff sim signoff/luatic.toml BENCH --corner CORNER`` on the schematic.
+``signoff sim signoff/luatic.toml BENCH --corner CORNER``; scratch copies of
+a bench were run the same way with more nodes saved. Every figure here is
+from the schematic, or from device sweeps where ``make tables`` is named;
+none is from a model or an extracted layout.
 
 1. Kit and devices
 ==================
@@ -53,11 +56,11 @@ from final 150 us after the supply ramp. The error amplifier is stable as a
 follower (63.7 degrees at ff_hot in ``ea_loop``), but its first stage starts
 cold: the gates of its NMOS load mirror (about 1 pF) charge from the 44 nA
 tail in about 10 us after the bias is up, and ARM holds for only about 5 us
-after INIT falls. The rows still pass (startup_settling 125 us at tt), and
-an overrun, which finds the amplifier biased, recovers within the hold. The
-hold is now 15 us at tt (see 2.3), which outlasts the cold start; a hold
-that ends on VTH reaching VREF instead of on a timer would remove the case
-at every corner and is not built yet. Run: a scratch copy of ``osc`` at tt saving ARM, VTH,
+after INIT falls. The rows still passed (startup_settling 125 us at tt in that cut). The
+hold is now 15 us at tt (see 2.3), longer than the cold start; whether VTH
+now leaves ARM at VREF after power-up was not checked. A hold that ends on
+VTH reaching VREF instead of on a timer would remove the case at every
+corner and is not built yet. Run: a scratch copy of ``osc`` at tt saving ARM, VTH,
 SUM and the first-stage nodes of the amplifier over the first 20 us.
 
 2.2 INIT does not assert on a slow supply ramp at ff_hot
@@ -112,6 +115,18 @@ comparators and the two capacitors) stays in the duty cycle. The duty-cycle
 row is a stretch row at the corners and has no mismatch run; nothing
 gates this. Which side term dominates is not yet found. Run: ``signoff sim
 osc --corner tt`` with its 30 samples.
+
+2.5 Temperature drift with the model card's resistor coefficients
+-----------------------------------------------------------------
+
+The frequency follows 1/R, and nothing in the circuit compensates the
+resistor's body coefficient (about -2.5e-3/K from the model card, which
+ngspice drops). With the card's coefficients applied to the simulated
+frequency the drift is 21.6% at tt, 23.4% at ss_cold and 19.3% at ff_hot
+(limit 12%), against 0.17%, 0.20% and 0.37% as simulated. No attempt at the
+limit has been made yet; resistor temperature compensation is the first
+mode the plan puts beyond this cut. The row stays open in
+``signoff/pending``. Run: the sign-off run of CI, bench drift.
 
 3. Benches and measurements
 ===========================
@@ -180,14 +195,19 @@ against 99.997 kHz) and the supply current by 3% (0.921 uA against
 nodes saved, at ss_cold and ff_hot, and ``osc`` at tt with both methods at
 20 ns, 5 ns and 2 ns step limits.
 
-3.7 Ramp-B forcing window missed the ramp at tt
------------------------------------------------
+3.7 The overrun deck forced no overrun
+--------------------------------------
 
-The overrun deck forced VTH only while CLK was low inside a 2 us window.
-After R0 was centred, CLK stayed high through the whole window at tt, VTH
-reached only 0.49 V, and row overrun_forcing_b failed. Each window is now
-8 us long, more than the longest half period at any corner. Run: the first
-``signoff run``.
+The overrun deck forced VTH only while CLK showed the chosen ramp inside a
+2 us window. After R0 was centred, CLK stayed high through the ramp-B window
+at tt, VTH reached only 0.49 V, and row overrun_forcing_b failed. Windows
+of 8 us then forced VTH to 1.8 V, but saving ARM showed that no overrun was
+caught at all: a ramp climbs at about 0.1 V/us, so it needs about 10 us to
+pass the detector (1.16 V and 15 us at ss_cold), and rows on VTH alone could
+not tell. Each window is now 25 us long and forcing stops once ARM has been
+seen in it; rows overrun_caught_a and overrun_caught_b require ARM high in
+each window. Runs: the first ``signoff run``; ``signoff sim overrun`` at tt
+with ARM, SUM and the ramps saved.
 
 3.8 Short clock phases left at ss_cold and ff_hot
 -------------------------------------------------
