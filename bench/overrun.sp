@@ -22,15 +22,15 @@ rseena seena 0 1e12
 rseenb seenb 0 1e12
 bforcea fga 0 v = {vdd} * (1 - v(wina) * (v(clk) > {vdd}/2) * (v(seena) < 0.5))
 bforceb fgb 0 v = {vdd} * (1 - v(winb) * (v(clk) < {vdd}/2) * (v(seenb) < 0.5))
-xforcea xdut.xcore.vth fga vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xforceb xdut.xcore.vth fgb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xforcea xdut.vth fga vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xforceb xdut.vth fgb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-save v(clk) v(vdd) v(xdut.xcore.vth) v(xdut.arm) v(xdut.xvi.top)
+save v(clk) v(vdd) v(xdut.vth) v(xdut.arm) v(xdut.xvi.top)
 tran 20n 400u uic
-wrdata overrun.txt v(clk) v(vdd) v(xdut.xcore.vth)
-meas tran vth_forced_a_v max v(xdut.xcore.vth) from=200u to=225u
-meas tran vth_forced_b_v max v(xdut.xcore.vth) from=300u to=325u
+wrdata overrun.txt v(clk) v(vdd) v(xdut.vth)
+meas tran vth_forced_a_v max v(xdut.vth) from=200u to=225u
+meas tran vth_forced_b_v max v(xdut.vth) from=300u to=325u
 meas tran arm_a_v max v(xdut.arm) from=200u to=225u
 meas tran arm_b_v max v(xdut.arm) from=300u to=325u
 meas tran vr_v find v(xdut.xvi.top) at=399u

@@ -10,10 +10,10 @@
 XVI VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IA IB IBIAS INIT luatic_vi
 
 XCORE VDD VSS VREF IA IB IBIAS ARM RSTA RSTB SMPA SMPB XFRA XFRB CMPA CMPB OVR
-+ luatic_core
++ VTH VTH luatic_core
 
-XLATCH VDD VSS CMPA CMPB INIT OVR IBIAS RSTA RSTB SMPA SMPB XFRA XFRB ARM CLK
-+ luatic_latch
+XLATCH VDD VSS CMPA CMPB INIT OVR IBIAS VREF VTH RSTA RSTB SMPA SMPB XFRA XFRB
++ ARM CLK luatic_latch
 
 * ---------------------------------------------------------------------------
 * Wire estimates

@@ -3,9 +3,11 @@
 * ----------------------------------------------------------------------------
 * Hand-written. Capacitor units are cap_mim_m3_1 at 2.0 fF/um2 (typical).
 * Switch nodes sit at or below 0.7 V in operation, so every switch is NMOS.
+* The amplifier output VTHO and the threshold VTH are separate ports so that
+* a bench can break the loop between them; the top level joins them.
 
 .subckt luatic_core VDD VSS VREF IA IB IBIAS ARM RSTA RSTB SMPA SMPB XFRA XFRB
-+ CMPA CMPB OVR
++ CMPA CMPB OVR VTHO VTH
 
 * ---------------------------------------------------------------------------
 * Timing capacitors CA and CB, four 0.25 pF units each
@@ -56,7 +58,7 @@ XINIT SUM ARM VTH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * ---------------------------------------------------------------------------
 XCMPA VDD VSS IA VTH IBIAS CMPA luatic_cmp
 XCMPB VDD VSS IB VTH IBIAS CMPB luatic_cmp
-XEA VDD VSS VREF SUM IBIAS VTH luatic_ea
+XEA VDD VSS VREF SUM IBIAS VTHO luatic_ea
 
 * ---------------------------------------------------------------------------
 * Overrun detectors

@@ -125,7 +125,8 @@ XPS RAMP DONE_N SNAP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.12
 * Latch, phases and drivers
 * ----------------------------------------------------------------------------
 
-.subckt luatic_latch VDD VSS CMPA CMPB INIT OVR IBIAS RSTA RSTB SMPA SMPB XFRA XFRB ARM CLK
+.subckt luatic_latch VDD VSS CMPA CMPB INIT OVR IBIAS VREF VTH RSTA RSTB SMPA SMPB
++ XFRA XFRB ARM CLK
 
 * arm request
 * L 2 and L 1 keep the crossing current of slow INIT and OVR edges under
