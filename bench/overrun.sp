@@ -26,9 +26,10 @@ xforcea xdut.vth fga vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xforceb xdut.vth fgb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-save v(clk) v(vdd) v(xdut.vth) v(xdut.arm) v(xdut.xvi.top)
+save v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm) v(xdut.vth) v(xdut.xvi.top)
 tran 20n 400u uic
 wrdata overrun.txt v(clk) v(vdd) v(xdut.vth)
+wrdata latch.txt v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm)
 meas tran vth_forced_a_v max v(xdut.vth) from=200u to=225u
 meas tran vth_forced_b_v max v(xdut.vth) from=300u to=325u
 meas tran arm_a_v max v(xdut.arm) from=200u to=225u

@@ -10,9 +10,10 @@ vsup vsrc 0 pwl(0 0 10u {vdd})
 * short clock phases). It costs about five times the run time.
 
 .control
-save v(clk) v(vdd) v(xdut.xvi.top)
+save v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm) v(xdut.xvi.top)
 tran 20n 1.5m 0 2n uic
 wrdata startup.txt v(clk) v(vdd)
+wrdata latch.txt v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm)
 meas tran vr_v find v(xdut.xvi.top) at=1.49m
 .endc
 .end

@@ -6,9 +6,10 @@
 vsup vsrc 0 pwl(0 0 10u 1.8 300u 1.8 301u 1.62 500u 1.62 501u 1.98 700u 1.98)
 
 .control
-save v(clk) v(vdd) v(xdut.xvi.top)
+save v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm) v(xdut.xvi.top)
 tran 20n 700u uic
 wrdata supply.txt v(clk) v(vdd)
+wrdata latch.txt v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm)
 meas tran vr_v find v(xdut.xvi.top) at=699u
 .endc
 .end

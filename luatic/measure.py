@@ -173,6 +173,45 @@ def short_phases(time, clock, threshold, start=0.0, share=0.6):
     return short
 
 
+def unexplained_changes(time, clock, supply, cmpa, cmpb, arm, before=200e-9, after=50e-9,
+                        settled_share=0.9):
+    """Clock edges that no comparator output or ARM accounts for.
+
+    The latch leaves phase A (clock falls) only on CMPA, and leaves phase B
+    (clock rises) only on CMPB or ARM.  An edge is accounted for when its
+    cause is above half the supply at some point from `before` ahead of the
+    edge to `after` past it.  Edges count from the moment the supply first
+    reaches settled_share of its final value; every level is half the supply
+    at that instant, so a supply step moves the levels with it.
+    """
+    vectors = (clock, supply, cmpa, cmpb, arm)
+    if any(len(vector) != len(time) for vector in vectors):
+        raise MeasureError("latch record vectors differ in length")
+    final = float(np.mean(supply[-max(1, len(supply) // 20):]))
+    if final <= 0:
+        raise MeasureError("supply never rises")
+    settled = crossings(time, supply, settled_share * final, 1)
+    if len(settled) == 0:
+        raise MeasureError("supply never reaches its settled level")
+    half = supply / 2
+    rises = crossings(time, clock - half, 0.0, 1)
+    falls = crossings(time, clock - half, 0.0, -1)
+    rises = rises[rises >= settled[0]]
+    falls = falls[falls >= settled[0]]
+    if len(rises) + len(falls) < 2:
+        raise MeasureError("fewer than two clock edges after the supply settled")
+
+    def seen(signal, moment):
+        inside = (time >= moment - before) & (time <= moment + after)
+        level = signal - half
+        at_edge = np.interp(moment, time, level)
+        return bool(np.any(level[inside] > 0) or at_edge > 0)
+
+    count = sum(1 for moment in falls if not seen(cmpa, moment))
+    count += sum(1 for moment in rises if not (seen(cmpb, moment) or seen(arm, moment)))
+    return count
+
+
 def average_over_periods(time, value, clock, threshold, start=0.0):
     """Mean of value over the whole clock periods after start (trapezoidal)."""
     rises = rising_edges(time, clock, threshold, start)

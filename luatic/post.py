@@ -47,6 +47,18 @@ def show(name, value, digits=5):
 # Benches
 # ---------------------------------------------------------------------------
 
+def latch_changes(folder):
+    """Latch changes that no comparator edge or ARM explains, over every latch record."""
+    records = sorted(folder.glob("latch*.txt"))
+    if not records:
+        raise MeasureError(f"{folder}: no latch*.txt record")
+    count = 0
+    for record in records:
+        time, vectors = measure.load_record(record, 5)
+        count += measure.unexplained_changes(time, *vectors)
+    show("unexplained_changes", count)
+
+
 def loop(folder):
     records = sorted(folder.glob("loop*.txt"))
     if not records:
@@ -86,6 +98,7 @@ def osc(folder):
     if drawn <= 0:
         raise MeasureError(f"supply current averages {drawn:.3g} A, not a draw")
     show("idd_ua", drawn * 1e6, 4)
+    latch_changes(folder)
 
 
 def supply(folder):
@@ -105,6 +118,7 @@ def supply(folder):
     reference = found[1.8]
     deviation = max(abs(found[level] / reference - 1) for level in SUPPLY_LEVELS)
     show("deviation_pct", 100 * deviation, 4)
+    latch_changes(folder)
 
 
 def card_correction(temperature, sheet_ohms):
@@ -134,6 +148,7 @@ def startup(folder):
     show("first_edge_us", measure.first_full_swing_edge(time, clock, rail) * 1e6, 4)
     threshold = float(np.mean(rail[-max(1, len(rail) // 20):])) / 2
     show("settle_us", measure.settling_time(time, clock, threshold, 0.01) * 1e6, 4)
+    latch_changes(folder)
 
 
 def overrun(folder):
@@ -147,6 +162,7 @@ def overrun(folder):
         show(f"deviation_{ramp}_pct", 100 * deviation, 4)
         worst = max(worst, deviation)
     show("deviation_pct", 100 * worst, 4)
+    latch_changes(folder)
 
 
 # ---------------------------------------------------------------------------

@@ -106,6 +106,56 @@ def test_short_phases_needs_edges():
         measure.short_phases(time, clock, VDD / 2, 290e-6)
 
 
+def latch_waves(stop=300e-6, step=5e-9):
+    """A 100 kHz clock whose every edge follows its cause by 10 ns."""
+    time, clock = square(100e3, 0.5, stop, start=20e-6, step=step)
+    supply = np.minimum(time / 10e-6, 1.0) * VDD
+    arm = np.where(time < 20e-6, supply, 0.0)
+    cmpa = np.zeros_like(time)
+    cmpb = np.zeros_like(time)
+    for moment in measure.crossings(time, clock, VDD / 2, -1):
+        cmpa[(time > moment - 10e-9) & (time < moment + 40e-9)] = VDD
+    for moment in measure.crossings(time, clock, VDD / 2, 1):
+        cmpb[(time > moment - 10e-9) & (time < moment + 40e-9)] = VDD
+    return time, clock, supply, cmpa, cmpb, arm
+
+
+def test_unexplained_changes_none_in_a_clean_run():
+    assert measure.unexplained_changes(*latch_waves()) == 0
+
+
+def test_unexplained_changes_sees_a_lost_cause():
+    time, clock, supply, cmpa, cmpb, arm = latch_waves()
+    # the CMPA pulse of the fall at 125 us never came
+    cmpa[(time > 124e-6) & (time < 126e-6)] = 0.0
+    assert measure.unexplained_changes(time, clock, supply, cmpa, cmpb, arm) == 1
+
+
+def test_unexplained_changes_sees_a_flip_and_back():
+    time, clock, supply, cmpa, cmpb, arm = latch_waves()
+    # phase B interrupted by an 8 ns phase A with every input still
+    clock = np.where((time > 137e-6) & (time < 137.008e-6), VDD, clock)
+    assert measure.unexplained_changes(time, clock, supply, cmpa, cmpb, arm) == 2
+
+
+def test_unexplained_changes_takes_arm_only_for_phase_a():
+    time, clock, supply, cmpa, cmpb, arm = latch_waves()
+    # ARM held through the run explains rises, never falls
+    arm = supply.copy()
+    cmpb[:] = 0.0
+    assert measure.unexplained_changes(time, clock, supply, cmpa, cmpb, arm) == 0
+    cmpa[:] = 0.0
+    assert measure.unexplained_changes(time, clock, supply, cmpa, cmpb, arm) == 28
+
+
+def test_unexplained_changes_needs_edges_and_equal_vectors():
+    time, clock, supply, cmpa, cmpb, arm = latch_waves()
+    with pytest.raises(MeasureError):
+        measure.unexplained_changes(time, np.zeros_like(time), supply, cmpa, cmpb, arm)
+    with pytest.raises(MeasureError):
+        measure.unexplained_changes(time, clock, supply, cmpa[:-1], cmpb, arm)
+
+
 def test_average_over_periods():
     time, clock = square(100e3, 0.5, 300e-6)
     current = np.where(clock > VDD / 2, 3e-6, 1e-6)
