@@ -12,7 +12,7 @@ BENCH  ?= osc
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all venv tables plots sim osc test signoff pending check clean
+.PHONY: all venv tables plots sim osc crossings test signoff pending check clean
 
 all: tables
 
@@ -46,15 +46,39 @@ sim: venv
 osc: venv
 	signoff sim $(CONFIG) osc --corner tt --samples 0
 
+# crossing runs, outside CI
+# Each block's shortest bench at the corners of bench/crossings.toml, the
+# trim search where passives cross transistors, and the shortest half
+# period (code 0, res and cap low) against the transfer pulse.
+CROSSINGS := slow_cold fast_hot_low slow_rc_low fast_rc_high
+
+crossings: venv
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim bench/crossings.toml osc vi_loop vi_start ea_loop --corner $$corner \
+	    --samples 0 --out build/crossings/$$corner | tee build/crossings/$$corner.log; \
+	done
+	signoff sim bench/crossings.toml trim --corner slow_rc_low,fast_rc_high \
+	  --out build/crossings/trim | tee build/crossings/trim.log
+	signoff sim signoff/luatic.toml osc --corner ff_hot --at code=0 --samples 0 \
+	  --out build/crossings/code0 | tee build/crossings/code0.log
+
 # tests and sign-off
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the drawn core first; each log records
+# its wall time and the CPU of each bench run
+CONFIGS := signoff/core.toml signoff/luatic.toml
+
 signoff: venv
 	mkdir -p build
-	start=$$(date +%s); status=0; \
-	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log || status=$$?; \
-	echo "sign-off wall time: $$(( $$(date +%s) - start )) s" | tee -a build/signoff-run.log; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); start=$$(date +%s); \
+	  signoff run $$config 2>&1 | tee build/signoff-run-$$name.log || status=1; \
+	  echo "sign-off wall time of $$name: $$(( $$(date +%s) - start )) s" | tee -a build/signoff-run-$$name.log; \
+	done; \
 	exit $$status
 
 pending:

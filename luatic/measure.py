@@ -174,15 +174,18 @@ def short_phases(time, clock, threshold, start=0.0, share=0.6):
 
 
 def unexplained_changes(time, clock, supply, cmpa, cmpb, arm, before=200e-9, after=50e-9,
-                        settled_share=0.9):
+                        settled_share=0.9, cause_share=0.25):
     """Clock edges that no comparator output or ARM accounts for.
 
     The latch leaves phase A (clock falls) only on CMPA, and leaves phase B
     (clock rises) only on CMPB or ARM.  An edge is accounted for when its
-    cause is above half the supply at some point from `before` ahead of the
-    edge to `after` past it.  Edges count from the moment the supply first
-    reaches settled_share of its final value; every level is half the supply
-    at that instant, so a supply step moves the levels with it.
+    cause rises above cause_share of the supply at some point from `before`
+    ahead of the edge to `after` past it.  A comparator pulse can be a runt,
+    because the latch resets the ramp before the comparator output reaches
+    the rail (0.97 V at 1.98 V seen at ff and 105 C), so the cause level sits
+    well below the latch threshold.  Edges count from the moment the supply
+    first reaches settled_share of its final value; clock edges are crossings
+    of half the supply at that instant, so a supply step moves the levels.
     """
     vectors = (clock, supply, cmpa, cmpb, arm)
     if any(len(vector) != len(time) for vector in vectors):
@@ -190,26 +193,42 @@ def unexplained_changes(time, clock, supply, cmpa, cmpb, arm, before=200e-9, aft
     final = float(np.mean(supply[-max(1, len(supply) // 20):]))
     if final <= 0:
         raise MeasureError("supply never rises")
-    settled = crossings(time, supply, settled_share * final, 1)
-    if len(settled) == 0:
+    reached = np.nonzero(supply >= settled_share * final)[0]
+    if len(reached) == 0:
         raise MeasureError("supply never reaches its settled level")
+    settled = time[reached[0]]
     half = supply / 2
     rises = crossings(time, clock - half, 0.0, 1)
     falls = crossings(time, clock - half, 0.0, -1)
-    rises = rises[rises >= settled[0]]
-    falls = falls[falls >= settled[0]]
+    rises = rises[rises >= settled]
+    falls = falls[falls >= settled]
     if len(rises) + len(falls) < 2:
         raise MeasureError("fewer than two clock edges after the supply settled")
 
     def seen(signal, moment):
         inside = (time >= moment - before) & (time <= moment + after)
-        level = signal - half
+        level = signal - cause_share * supply
         at_edge = np.interp(moment, time, level)
         return bool(np.any(level[inside] > 0) or at_edge > 0)
 
     count = sum(1 for moment in falls if not seen(cmpa, moment))
     count += sum(1 for moment in rises if not (seen(cmpb, moment) or seen(arm, moment)))
     return count
+
+
+def high_widths(time, value, threshold, start=0.0):
+    """Widths of the whole high pulses of value that begin after start."""
+    rises = crossings(time, value, threshold, 1)
+    falls = crossings(time, value, threshold, -1)
+    rises = rises[rises >= start]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    if not widths:
+        raise MeasureError("no whole high pulse in the window")
+    return np.array(widths)
 
 
 def average_over_periods(time, value, clock, threshold, start=0.0):

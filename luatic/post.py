@@ -98,6 +98,13 @@ def osc(folder):
     if drawn <= 0:
         raise MeasureError(f"supply current averages {drawn:.3g} A, not a draw")
     show("idd_ua", drawn * 1e6, 4)
+    # transfer pulse against the shortest half period of the window
+    time, (transfer,) = measure.load_record(folder / "transfer.txt", 1)
+    width = float(np.max(measure.high_widths(time, transfer, threshold, MEASURE_FROM)))
+    halves = np.diff(np.sort(np.concatenate([measure.crossings(time, clock, threshold, 1),
+                                             measure.crossings(time, clock, threshold, -1)])))
+    show("transfer_us", width * 1e6, 4)
+    show("transfer_share", width / float(np.min(halves[-10:])), 4)
     latch_changes(folder)
 
 

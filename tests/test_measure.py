@@ -131,6 +131,16 @@ def test_unexplained_changes_sees_a_lost_cause():
     assert measure.unexplained_changes(time, clock, supply, cmpa, cmpb, arm) == 1
 
 
+def test_unexplained_changes_takes_a_runt_cause():
+    time, clock, supply, cmpa, cmpb, arm = latch_waves()
+    # comparator pulses cut off at 0.6 V by the ramp reset
+    cmpa = np.minimum(cmpa, 0.6)
+    cmpb = np.minimum(cmpb, 0.6)
+    assert measure.unexplained_changes(time, clock, supply, cmpa, cmpb, arm) == 0
+    cmpa = np.minimum(cmpa, 0.3)
+    assert measure.unexplained_changes(time, clock, supply, cmpa, cmpb, arm) == 28
+
+
 def test_unexplained_changes_sees_a_flip_and_back():
     time, clock, supply, cmpa, cmpb, arm = latch_waves()
     # phase B interrupted by an 8 ns phase A with every input still
@@ -154,6 +164,19 @@ def test_unexplained_changes_needs_edges_and_equal_vectors():
         measure.unexplained_changes(time, np.zeros_like(time), supply, cmpa, cmpb, arm)
     with pytest.raises(MeasureError):
         measure.unexplained_changes(time, clock, supply, cmpa[:-1], cmpb, arm)
+
+
+def test_high_widths_of_a_known_clock():
+    time, clock = square(100e3, 0.3, 300e-6)
+    widths = measure.high_widths(time, clock, VDD / 2, 199e-6)
+    assert len(widths) == 10
+    assert np.median(widths) == pytest.approx(3e-6, rel=1e-2)
+
+
+def test_high_widths_needs_a_whole_pulse():
+    time, clock = square(100e3, 0.3, 300e-6)
+    with pytest.raises(MeasureError):
+        measure.high_widths(time, clock, VDD / 2, 299e-6)
 
 
 def test_average_over_periods():
@@ -331,6 +354,17 @@ def clock_from_frequencies(time, segments):
     return np.where(phase % 1.0 < 0.5, 1.0, 0.0)
 
 
+def write_latch(folder, time, clock, rail, name="latch.txt"):
+    """A latch record in which a comparator pulse precedes every clock edge."""
+    cmpa = np.zeros_like(time)
+    cmpb = np.zeros_like(time)
+    for moment in measure.crossings(time, clock - rail / 2, 0.0, -1):
+        cmpa[(time > moment - 20e-9) & (time < moment + 30e-9)] = 1.0
+    for moment in measure.crossings(time, clock - rail / 2, 0.0, 1):
+        cmpb[(time > moment - 20e-9) & (time < moment + 30e-9)] = 1.0
+    write_record(folder / name, time, clock, rail, cmpa * rail, cmpb * rail, np.zeros_like(time))
+
+
 @pytest.mark.parametrize("low, high", [(101e3, 99.5e3), (99.5e3, 101e3)])
 def test_supply_deviation_is_the_worst_step(tmp_path, capsys, low, high):
     time = np.arange(0.0, 700e-6, 5e-9)
@@ -340,6 +374,7 @@ def test_supply_deviation_is_the_worst_step(tmp_path, capsys, low, high):
     rail += 1e-3 * np.sin(time * 2e7)
     clock = clock_from_frequencies(time, [(300e-6, 100e3), (500e-6, low), (700e-6 + 1e-9, high)])
     write_record(tmp_path / "supply.txt", time, clock * rail, rail)
+    write_latch(tmp_path, time, clock * rail, rail)
     assert post.main(["supply", "--dir", str(tmp_path)]) == 0
     assert figures(capsys)["deviation_pct"] == pytest.approx(1.0, abs=0.02)
 
@@ -376,12 +411,21 @@ def test_osc_figures(tmp_path, capsys):
     spikes[rises] = -90e-6
     spikes[rises + 1] = 90e-6
     write_record(tmp_path / "osc.txt", time, clock * rail, rail, current + spikes)
+    # a 1 us transfer pulse after every edge, a fifth of the 5 us half period
+    transfer = np.zeros_like(time)
+    for moment in measure.crossings(time, clock - 0.5, 0.0, 1):
+        transfer[(time > moment + 0.1e-6) & (time < moment + 1.1e-6)] = 1.8
+    write_record(tmp_path / "transfer.txt", time, transfer)
+    write_latch(tmp_path, time, clock * rail, rail)
     assert post.main(["osc", "--dir", str(tmp_path)]) == 0
     values = figures(capsys)
     assert values["freq_khz"] == pytest.approx(100.0, rel=1e-4)
     assert values["duty_pct"] == pytest.approx(50.0, abs=0.1)
     assert values["short_phases"] == 0
     assert values["idd_ua"] == pytest.approx(1.5, rel=5e-3)
+    assert values["transfer_us"] == pytest.approx(1.0, rel=1e-2)
+    assert values["transfer_share"] == pytest.approx(0.2, rel=1e-2)
+    assert values["unexplained_changes"] == 0
 
 
 # ---------------------------------------------------------------------------
@@ -416,6 +460,7 @@ def test_overrun_reports_the_worse_recovery(tmp_path, capsys, order):
     rail = np.full_like(time, 1.8)
     clock = clock_from_frequencies(time, [(200e-6, 100e3), (300e-6, order[0]), (400e-6 + 1e-9, order[1])])
     write_record(tmp_path / "overrun.txt", time, clock * rail, rail, rail / 3)
+    write_latch(tmp_path, time, clock * rail, rail)
     assert post.main(["overrun", "--dir", str(tmp_path)]) == 0
     assert figures(capsys)["deviation_pct"] == pytest.approx(1.0, abs=0.02)
 
