@@ -51,10 +51,9 @@ XDRV   OUT    STAGE1 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5   l=2    ad=0.
 
 * compensation
 * CC returns the output current through XCGB into CASB and not onto STAGE1,
-* so the stage has no right-half-plane zero. CD on STAGE1 damps the pole
-* pair of that path near 1 MHz to about 1 dB of closed-loop peaking at tt,
-* for about 2 degrees of margin.
-XCC    OUT    CASB   sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66                                                     ; 150 fF, crossover 72 to 93 kHz as integrator, 150 to 225 kHz as follower
-XCD    STAGE1 VSS    sky130_fd_pr__cap_mim_m3_1 w=4.2  l=4.2                                                      ; 35 fF
+* so the stage has no right-half-plane zero. CD on STAGE1 is the least MIM
+* unit: a larger CD lowered the follower margin at ff_hot (55 deg at 44 fF).
+XCC    OUT    CASB   sky130_fd_pr__cap_mim_m3_1 w=9.5  l=9.5                                                      ; 180 fF, crossover 66 to 84 kHz as integrator, 130 to 194 kHz as follower
+XCD    STAGE1 VSS    sky130_fd_pr__cap_mim_m3_1 w=2    l=2                                                        ; 8 fF
 
 .ends luatic_ea
