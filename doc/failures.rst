@@ -249,3 +249,28 @@ startup now runs with the 2 ns limit. The other transient benches keep a
 number of short phases in its window (row osc_short_phases), which reads 1
 at ss_cold. Both stay open in ``signoff/pending`` (key short_phase_ss_cold
 and row osc_short_phases).
+
+3.9 EA loop operating point on the macro's bias at ff_hot
+---------------------------------------------------------
+
+With ea_loop holding luatic_core itself and the loop broken at the
+VTHO/VTH port pair, the operating point at ff_hot failed (gmin and source
+stepping both failed) in some cases and landed in others on the V-I
+converter's zero-current state, which gave a loop gain of 0.07 at 1 Hz in
+the hold case. The same core on the bench bias of core_loop converged at
+every corner, so the converter's second state was the cause. ea_loop now
+starts Newton from the bias line at VDD - 0.75 V and the follower at 0.5 V
+(``.nodeset``), and every case converges with no failed stepping at
+ff_hot. Runs: ``signoff sim signoff/luatic.toml ea_loop --corner ff_hot``,
+and the deck run by hand with the operating point printed for each case.
+
+3.10 Runt comparator pulses read as unexplained latch changes
+-------------------------------------------------------------
+
+The first count of unexplained latch changes took a comparator output as a
+cause only above half the supply. At ff_hot and code 0 it reported 9
+changes where there was one: CMPB peaked at 0.97 V to 1.01 V against a
+0.99 V level, because the latch resets the ramp before the comparator
+output reaches the rail. A cause now counts from a quarter of the supply,
+and a test with pulses cut off at 0.6 V guards it. Run: ``signoff sim
+signoff/luatic.toml osc --corner ff_hot --at code=0``.
