@@ -18,6 +18,7 @@ from pathlib import Path
 
 from luatic import measure
 from luatic.measure import MeasureError
+from luatic.post import latch_changes
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 100e3
@@ -45,9 +46,10 @@ def deck(code, header, netlist, record):
         "vsup vsrc 0 pwl(0 0 10u {vdd})",
         ".control",
         "set num_threads=1",
-        "save v(clk) v(vdd) v(xdut.xvi.top)",
+        "save v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm) v(xdut.xvi.top)",
         f"tran 20n {STOP} uic",
         f"wrdata {record} v(clk) v(vdd)",
+        f"wrdata latch_{code}.txt v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm)",
         f"meas tran vr_v find v(xdut.xvi.top) at={STOP * 0.99:g}",
         ".endc",
         ".end",
@@ -102,6 +104,7 @@ def main():
             final = next_code(RESET_CODE, found[RESET_CODE], first, found[first])
             if final not in found:
                 found[final] = simulate(final, folder, header, netlist)
+        latch_changes(folder)
     except MeasureError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
