@@ -11,7 +11,7 @@ BENCH  ?= osc
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all tables plots sim osc test signoff pending check clean
+.PHONY: all tables plots layout sim osc test signoff pending check clean
 
 all: tables
 
@@ -23,6 +23,12 @@ build/sizing/summary.txt: sizing/sweep.py
 
 plots: tables
 	$(PYTHON) sizing/plot.py --tables build/sizing --out doc/plots
+
+# drawn core
+layout: build/layout/luatic_core.gds
+
+build/layout/luatic_core.gds: layout/luatic_core.py
+	$(PYTHON) layout/luatic_core.py $@
 
 # one bench at one corner
 # mismatch samples are left out unless SAMPLES is given
@@ -47,7 +53,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: tables test
+check: tables layout test
 	status=0; $(MAKE) signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -82,14 +82,4 @@ XOVN2 OVM DETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 XOVP1 OVR DETA VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XOVP2 OVR DETB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-CWIA  IA  VSS 20f  $ wire estimate, ramp A with comparator input
-CWIB  IB  VSS 20f  $ wire estimate, ramp B with comparator input
-CWCSA CSA VSS 5f   $ wire estimate
-CWCSB CSB VSS 5f   $ wire estimate
-CWSUM SUM VSS 5f   $ wire estimate, summing node
-CWVTH VTH VSS 30f  $ wire estimate, threshold to both comparators
-
 .ends luatic_core
