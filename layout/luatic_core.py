@@ -1,15 +1,10 @@
 # ----------------------------------------------------------------------------
 # luatic_core.py  hand-placed gdstk layout of the Luatic core
 # ----------------------------------------------------------------------------
-"""Writes build/layout/luatic_core.gds (or the path given as argument).
-
-Transistors sit in rows, each with its substrate or well tap strip beneath.
-Every source and drain leaves downwards and every gate upwards on metal 1 to
-its own metal 2 track in the channel between rows. Nets that need more than
-one track, or that reach a capacitor, run on a vertical metal 3 trunk at a
-hand-picked x. Capacitor top plates rise on metal 4 to the foot of their
-trunk. Units are um.
-"""
+# Every source and drain leaves downwards and every gate upwards, on metal 1,
+# to a metal 2 track of its own net in the channel between rows. A net with
+# more than one track, or one that reaches a capacitor, joins them on a
+# vertical metal 3 trunk. Units are um.
 
 import pathlib
 import sys
@@ -200,9 +195,10 @@ TRUNKS = {
     "VREF":    [76.0],
     "MIRROR":  [80.0],
     "VCAS":    [86.0],
-    "STAGE1":  [92.0],
+    "STAGE1":  [88.6],
     "IBIAS":   [112.0],
 }
+GROUND = 91.4   # VSS trunk that joins the CA and CB plate to the plate of CD
 
 PORTS = "VDD VSS VREF IA IB IBIAS ARM RSTA RSTB SMPA SMPB XFRA XFRB CMPA CMPB OVR VTHO VTH".split()
 
@@ -226,7 +222,7 @@ def square(layer, x, y, side):
     box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
-def mos(x, top, kind, w, l, nodes, gates):
+def mos(x, top, w, l, nodes, gates):
     """One transistor or series stack with its diffusion top at y = top. Returns
     its right end and its terminals (net, x, y, 'down' or 'up')."""
     bottom = top - w
@@ -238,13 +234,17 @@ def mos(x, top, kind, w, l, nodes, gates):
         cursor += l + (GAP if index < len(gates) - 1 else END)
     box(DIFF, x, bottom, cursor, top)
 
-    # source and drain contacts at the two ends
+    # Source and drain contacts at the two ends. A wide device is contacted
+    # along its lower end only, which keeps local interconnect off STAGE1 and
+    # the other high-impedance nodes; the currents are nanoamps.
     for net, column in ((nodes[0], x + END - TO_GATE - CONTACT / 2), (nodes[-1], cursor - END + TO_GATE + CONTACT / 2)):
         count = max(1, int((w - 0.16 + 0.17) // 0.34))
         first = bottom + snap((w - (count * 0.34 - 0.17)) / 2)
+        if count > 4:
+            count, first = 4, bottom + 0.1
         for index in range(count):
             box(LICON, column - 0.085, first + index * 0.34, column + 0.085, first + index * 0.34 + CONTACT)
-        box(LI, column - 0.085, bottom, column + 0.085, top)
+        box(LI, column - 0.085, bottom, column + 0.085, min(top, first + count * 0.34 - 0.17 + 0.08))
         box(MCON, column - 0.085, bottom, column + 0.085, bottom + CONTACT)
         box(MET1, column - STUB / 2, bottom, column + STUB / 2, bottom + 0.23)
         terminals.append((net, column, bottom + 0.23, "down"))
@@ -329,7 +329,7 @@ def row(index, top):
             x += item
             continue
         device, w, l, nodes, gates = item
-        right, found = mos(x, top, device, w, l, nodes, gates)
+        right, found = mos(x, top, w, l, nodes, gates)
         terminals += found
         if device.endswith("lvt"):
             if lvt and lvt[-1][1] >= x - 0.5:
@@ -351,16 +351,6 @@ def row(index, top):
     return terminals, right + 1.2, bottom - TAP_GAP - TAP_H
 
 
-def needed():
-    """Nets each channel half must carry: gates of the row below, then sources and drains of the row above."""
-    gates = [set() for _ in ROWS]
-    sources = [set() for _ in ROWS]
-    for index in range(len(ROWS)):
-        for net, _, _, side in row(index, 0.0)[0]:
-            (sources if side == "down" else gates)[index].add(net)
-    return gates, sources
-
-
 # ---------------------------------------------------------------------------
 # Transistor area
 # ---------------------------------------------------------------------------
@@ -369,7 +359,8 @@ FOOT = -1.0   # where metal 4 risers from the capacitors meet their trunks
 
 
 def transistors():
-    """Draw rows, stubs and tracks from y = 0 up. Returns {net: [track (x0, x1, y)]}."""
+    """Draw rows, stubs and tracks from y = 0 up. Returns {net: [(x0, x1, y) of each
+    track]} and the lower edge of the n-well."""
     halves = [[half.split() for half in channel.split("|")] for channel in CHANNELS]
     tracks = {}
     stubs = []   # gate terminals waiting for the channel above
@@ -463,7 +454,7 @@ def capacitors():
         x += 2.0
 
     # CA and CB, interdigitated in a 2 by 4 array with a ring of dummy units
-    pitch = UNIT + 3.0
+    pitch = UNIT + 4.0
     left = x + 4.0
     bottom = CAP_TOP - 3 * pitch - UNIT
     pattern = ["DDDDDD", "DABABD", "DBABAD", "DDDDDD"]
@@ -484,13 +475,18 @@ def capacitors():
                     box(MET4, min(cx, edge), cy - 0.4, max(cx, edge), cy + 0.4)
                     via3(edge, cy)
                 continue
-            # A units of the lower row and B units of the upper row strap down
-            down = (unit == "A") == (j == 1)
-            gap = uy - 1.5 if down else uy + UNIT + 1.5
+            # A units strap down and B units up, so that IA and IB each own two
+            # lines of equal total length; the middle gap holds one of each.
+            down = unit == "A"
+            gap = uy - 2.0 if down else uy + UNIT + 2.0
+            if j == 1 and not down:
+                gap -= 0.75
+            if j == 2 and down:
+                gap += 0.75
             box(MET4, cx - 0.4, min(cy, gap), cx + 0.4, max(cy, gap))
             lines.setdefault((unit, gap), []).append(cx)
-    box(MET3, left - 4.0, bottom - 2.0, left + 5 * pitch + UNIT + 4.0, CAP_TOP + 2.0)
-    plates.append(("VSS", left + pitch + 4.4, CAP_TOP + 2.0))
+    box(MET3, left - 1.5, bottom - 2.0, left + 5 * pitch + UNIT + 1.5, CAP_TOP + 2.0)
+    plates.append(("VSS", GROUND, CAP_TOP + 2.0))
 
     # IA leaves on the left, IB on the right, each down to its metal 2 line
     exits = {"IA": left - 3.0, "IB": left + 5 * pitch + UNIT + 3.0}
@@ -499,7 +495,7 @@ def capacitors():
         box(MET4, min(xs + [exits[net]]) - 0.4, gap - 0.25, max(xs + [exits[net]]) + 0.4, gap + 0.25)
     for net, line in RAMP_LINES.items():
         gaps = [gap for (unit, gap) in lines if "I" + unit == net]
-        box(MET4, exits[net] - 0.4, min(gaps) - 0.4, exits[net] + 0.4, line + 0.75)
+        box(MET4, exits[net] - 0.4, min(gaps) - 0.25, exits[net] + 0.4, line + 0.75)
         via3(exits[net], line + 0.5)
         box(MET3, exits[net] - 0.2, line - 0.2, exits[net] + 0.2, line + 0.7)
         via2(exits[net], line)
