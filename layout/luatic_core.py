@@ -485,11 +485,18 @@ def capacitors():
                 gap += 0.75
             box(MET4, cx - 0.4, min(cy, gap), cx + 0.4, max(cy, gap))
             lines.setdefault((unit, gap), []).append(cx)
-    box(MET3, left - 1.5, bottom - 2.0, left + 5 * pitch + UNIT + 1.5, CAP_TOP + 2.0)
+    # VSS plate: one strip per row of units and a bar at each side, leaving no
+    # metal 3 under the IA and IB lines in the gaps
+    right = left + 5 * pitch + UNIT
+    for j in range(4):
+        box(MET3, left - 1.5, bottom + j * pitch - (2.0 if j == 0 else 0.5),
+            right + 1.5, bottom + j * pitch + UNIT + (2.0 if j == 3 else 0.5))
+    for edge in (left - 1.5, right + 0.5):
+        box(MET3, edge, bottom - 2.0, edge + 1.0, CAP_TOP + 2.0)
     plates.append(("VSS", GROUND, CAP_TOP + 2.0))
 
     # IA leaves on the left, IB on the right, each down to its metal 2 line
-    exits = {"IA": left - 3.0, "IB": left + 5 * pitch + UNIT + 3.0}
+    exits = {"IA": left - 3.0, "IB": right + 3.0}
     for (unit, gap), xs in lines.items():
         net = "I" + unit
         box(MET4, min(xs + [exits[net]]) - 0.4, gap - 0.25, max(xs + [exits[net]]) + 0.4, gap + 0.25)
