@@ -53,18 +53,18 @@ STUB      = 0.26    # metal 1 stub width
 TRUNK     = 0.40    # metal 3 trunk width
 
 # ---------------------------------------------------------------------------
-# Capacitors: name, top plate, bottom plate, side (w = l)
+# Capacitors: name, top plate, bottom plate, w (along x), l (along y)
 # ---------------------------------------------------------------------------
 
-UNIT = 11.18   # CA and CB units, 0.25 pF
+UNIT = 11.18   # CA and CB units, 0.25 pF, square
 CAPACITORS = {
-    "CINT":  ("SUM",     "VTH",  14.14),
-    "CC":    ("VTHO",    "CASB", 8.66),
-    "CSA":   ("CSA",     "VSS",  7.07),
-    "CSB":   ("CSB",     "VSS",  7.07),
-    "CD":    ("STAGE1",  "VSS",  4.2),
-    "CRESA": ("STARVEA", "VSS",  4.0),
-    "CRESB": ("STARVEB", "VSS",  4.0),
+    "CINT":  ("SUM",     "VTH",  14.14, 14.14),
+    "CC":    ("VTHO",    "CASB", 8.66,  8.66),
+    "CSA":   ("CSA",     "VSS",  7.07,  7.07),
+    "CSB":   ("CSB",     "VSS",  7.07,  7.07),
+    "CD":    ("STAGE1",  "VSS",  4.2,   4.2),
+    "CRESA": ("STARVEA", "VSS",  4.0,   4.0),
+    "CRESB": ("STARVEB", "VSS",  4.0,   4.0),
 }
 
 # ---------------------------------------------------------------------------
@@ -301,16 +301,16 @@ def label(layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
-def capacitor(x, y, side):
+def capacitor(x, y, w, l):
     """A cap_mim_m3_1 with its lower left corner at (x, y), contacted by a metal 4
     strip down its middle. Metal 4 over the plate is kept narrow because Magic
     counts it as wiring capacitance to metal 3."""
-    box(CAPM, x, y, x + side, y + side)
-    count = int((side - 2.0) // 1.0) + 1
-    offset = (side - (count - 1) * 1.0) / 2
+    box(CAPM, x, y, x + w, y + l)
+    count = int((l - 2.0) // 1.0) + 1
+    offset = (l - (count - 1) * 1.0) / 2
     for j in range(count):
-        square(VIA3, x + side / 2, y + offset + 1.0 * j, 0.2)
-    box(MET4, x + side / 2 - 0.4, y + offset - 0.4, x + side / 2 + 0.4, y + side - offset + 0.4)
+        square(VIA3, x + w / 2, y + offset + 1.0 * j, 0.2)
+    box(MET4, x + w / 2 - 0.4, y + offset - 0.4, x + w / 2 + 0.4, y + l - offset + 0.4)
 
 
 # ---------------------------------------------------------------------------
@@ -441,13 +441,13 @@ def capacitors():
         x += 2.5
         lowest = CAP_TOP
         for name in group:
-            top_net, _, side = CAPACITORS[name]
-            capacitor(x, CAP_TOP - side, side)
-            center = x + side / 2
+            top_net, _, w, l = CAPACITORS[name]
+            capacitor(x, CAP_TOP - l, w, l)
+            center = x + w / 2
             box(MET4, center - 0.4, CAP_TOP - 1.0, center + 0.4, FOOT + 0.25)
             feet[top_net] = center
-            lowest = min(lowest, CAP_TOP - side)
-            x += side + 3.0
+            lowest = min(lowest, CAP_TOP - l)
+            x += w + 3.0
         x -= 2.0
         box(MET3, left, lowest - 1.0, x, CAP_TOP + 1.0)
         plates.append((bottom_net, left + 0.7, CAP_TOP + 1.0))
@@ -462,7 +462,7 @@ def capacitors():
     for j, units in enumerate(pattern):
         for i, unit in enumerate(units):
             ux, uy = left + i * pitch, bottom + j * pitch
-            capacitor(ux, uy, UNIT)
+            capacitor(ux, uy, UNIT, UNIT)
             cx, cy = ux + UNIT / 2, uy + UNIT / 2
             if unit == "D":
                 # dummy: top plate strapped down onto the VSS bottom plate, away from the array
@@ -514,12 +514,12 @@ def capacitors():
 def compensation(stage1, ground, level):
     """CD beside the EA's STAGE1 trunk, centred on its last track, on a VSS trunk
     that rises into its plate. Returns the y of its STAGE1 via and of its plate bottom."""
-    side = CAPACITORS["CD"][2]
-    x0, y0 = ground - 0.7, level - 1.0 - side / 2
-    box(MET3, x0, y0, x0 + side + 2.0, y0 + side + 2.0)
-    capacitor(x0 + 1.0, y0 + 1.0, side)
-    middle = y0 + 1.0 + side / 2
-    box(MET4, stage1 - 0.4, middle - 0.4, x0 + 1.0 + side / 2, middle + 0.4)
+    _, _, w, l = CAPACITORS["CD"]
+    x0, y0 = ground - 0.7, level - 1.0 - l / 2
+    box(MET3, x0, y0, x0 + w + 2.0, y0 + l + 2.0)
+    capacitor(x0 + 1.0, y0 + 1.0, w, l)
+    middle = y0 + 1.0 + l / 2
+    box(MET4, stage1 - 0.4, middle - 0.4, x0 + 1.0 + w / 2, middle + 0.4)
     via3(stage1, middle)
     return middle, y0
 
@@ -543,7 +543,7 @@ def main():
         trunks[net] = [(trunks[net][0][0], line, None)]
     ground = plates[-1][1]
     middle, floor = compensation(TRUNKS["STAGE1"][0], ground, max(y for _, _, y in placed["STAGE1"]))
-    assert floor + CAPACITORS["CD"][2] + 2.0 < well - 0.5, "CD reaches the n-well"
+    assert floor + CAPACITORS["CD"][3] + 2.0 < well - 0.5, "CD reaches the n-well"
     trunks["STAGE1"] = [(TRUNKS["STAGE1"][0], None, middle)]
     trunks["VSS"] = [point for point in trunks["VSS"] if point[0] != ground] + [(ground, plates[-1][2] - 0.5, floor + 0.5)]
     every = sorted(x for points in trunks.values() for x, _, _ in points)
