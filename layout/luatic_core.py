@@ -301,16 +301,19 @@ def label(layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
 
 
-def capacitor(x, y, w, l):
-    """A cap_mim_m3_1 with its lower left corner at (x, y), contacted by a metal 4
-    strip down its middle. Metal 4 over the plate is kept narrow because Magic
-    counts it as wiring capacitance to metal 3."""
+def capacitor(x, y, w, l, edge):
+    """A cap_mim_m3_1 with its lower left corner at (x, y), contacted by two via3
+    near the given edge. Returns the centre of its metal 4 pad. Metal 4 over
+    the plate is kept small because Magic counts it as wiring capacitance."""
     box(CAPM, x, y, x + w, y + l)
-    count = int((l - 2.0) // 1.0) + 1
-    offset = (l - (count - 1) * 1.0) / 2
-    for j in range(count):
-        square(VIA3, x + w / 2, y + offset + 1.0 * j, 0.2)
-    box(MET4, x + w / 2 - 0.4, y + offset - 0.4, x + w / 2 + 0.4, y + l - offset + 0.4)
+    px, py = {"top": (x + w / 2, y + l - 1.0), "bottom": (x + w / 2, y + 1.0),
+              "left": (x + 1.0, y + l / 2), "right": (x + w - 1.0, y + l / 2)}[edge]
+    along = edge in ("top", "bottom")
+    for step in (-0.5, 0.5):
+        square(VIA3, px + step * along, py + step * (not along), 0.2)
+    box(MET4, px - (0.9 if along else 0.4), py - (0.4 if along else 0.9),
+        px + (0.9 if along else 0.4), py + (0.4 if along else 0.9))
+    return px, py
 
 
 # ---------------------------------------------------------------------------
@@ -442,9 +445,8 @@ def capacitors():
         lowest = CAP_TOP
         for name in group:
             top_net, _, w, l = CAPACITORS[name]
-            capacitor(x, CAP_TOP - l, w, l)
-            center = x + w / 2
-            box(MET4, center - 0.4, CAP_TOP - 1.0, center + 0.4, FOOT + 0.25)
+            center, level = capacitor(x, CAP_TOP - l, w, l, "top")
+            box(MET4, center - 0.4, level, center + 0.4, FOOT + 0.25)
             feet[top_net] = center
             lowest = min(lowest, CAP_TOP - l)
             x += w + 3.0
@@ -462,15 +464,15 @@ def capacitors():
     for j, units in enumerate(pattern):
         for i, unit in enumerate(units):
             ux, uy = left + i * pitch, bottom + j * pitch
-            capacitor(ux, uy, UNIT, UNIT)
-            cx, cy = ux + UNIT / 2, uy + UNIT / 2
             if unit == "D":
                 # dummy: top plate strapped down onto the VSS bottom plate, away from the array
                 if j in (0, 3):
+                    cx, cy = capacitor(ux, uy, UNIT, UNIT, "bottom" if j == 0 else "top")
                     edge = uy - 1.0 if j == 0 else uy + UNIT + 1.0
                     box(MET4, cx - 0.4, min(cy, edge), cx + 0.4, max(cy, edge))
                     via3(cx, edge)
                 else:
+                    cx, cy = capacitor(ux, uy, UNIT, UNIT, "left" if i == 0 else "right")
                     edge = ux - 1.0 if i == 0 else ux + UNIT + 1.0
                     box(MET4, min(cx, edge), cy - 0.4, max(cx, edge), cy + 0.4)
                     via3(edge, cy)
@@ -478,6 +480,7 @@ def capacitors():
             # A units strap down and B units up, so that IA and IB each own two
             # lines of equal total length; the middle gap holds one of each.
             down = unit == "A"
+            cx, cy = capacitor(ux, uy, UNIT, UNIT, "bottom" if down else "top")
             gap = uy - 2.0 if down else uy + UNIT + 2.0
             if j == 1 and not down:
                 gap -= 0.75
@@ -517,9 +520,8 @@ def compensation(stage1, ground, level):
     _, _, w, l = CAPACITORS["CD"]
     x0, y0 = ground - 0.7, level - 1.0 - l / 2
     box(MET3, x0, y0, x0 + w + 2.0, y0 + l + 2.0)
-    capacitor(x0 + 1.0, y0 + 1.0, w, l)
-    middle = y0 + 1.0 + l / 2
-    box(MET4, stage1 - 0.4, middle - 0.4, x0 + 1.0 + w / 2, middle + 0.4)
+    pad, middle = capacitor(x0 + 1.0, y0 + 1.0, w, l, "left")
+    box(MET4, stage1 - 0.4, middle - 0.4, pad, middle + 0.4)
     via3(stage1, middle)
     return middle, y0
 
