@@ -12,7 +12,7 @@ BENCH  ?= osc
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all venv tables plots sim osc crossings test signoff pending check clean
+.PHONY: all venv tables plots layout sim osc crossings test signoff pending check clean
 
 all: tables
 
@@ -32,11 +32,17 @@ $(VENV)/installed: requirements.txt
 # sizing tables
 tables: build/sizing/summary.txt
 
-build/sizing/summary.txt: sizing/sweep.py $(VENV)/installed
+build/sizing/summary.txt: sizing/sweep.py | $(VENV)/installed
 	$(PYTHON) sizing/sweep.py --out build/sizing
 
 plots: tables venv
 	$(PYTHON) sizing/plot.py --tables build/sizing --out doc/plots
+
+# drawn core
+layout: build/layout/luatic_core.gds
+
+build/layout/luatic_core.gds: layout/luatic_core.py | $(VENV)/installed
+	$(PYTHON) layout/luatic_core.py $@
 
 # one bench at one corner
 # mismatch samples are left out unless SAMPLES is given
@@ -85,7 +91,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: tables test
+check: tables layout test
 	status=0; $(MAKE) signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
