@@ -12,7 +12,7 @@ BENCH  ?= osc
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all venv tables plots layout sim osc crossings test signoff pending check clean
+.PHONY: all venv tables plots layout layout-plot sim osc crossings test signoff pending check clean
 
 all: tables
 
@@ -43,6 +43,10 @@ layout: build/layout/luatic_core.gds
 
 build/layout/luatic_core.gds: layout/luatic_core.py | $(VENV)/installed
 	$(PYTHON) layout/luatic_core.py $@
+
+# picture of the drawn core for the docs; KLayout's module lives in PYTHON_EXE
+layout-plot: build/layout/luatic_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/plots/luatic_core.png
 
 # one bench at one corner
 # mismatch samples are left out unless SAMPLES is given

@@ -59,10 +59,10 @@ TRUNK     = 0.40    # metal 3 trunk width
 UNIT = 11.18   # CA and CB units, 0.25 pF, square
 CAPACITORS = {
     "CINT":  ("SUM",     "VTH",  14.14, 14.14),
-    "CC":    ("VTHO",    "CASB", 8.66,  8.66),
+    "CC":    ("VTHO",    "CASB", 9.5,   9.5),
     "CSA":   ("CSA",     "VSS",  7.07,  7.07),
     "CSB":   ("CSB",     "VSS",  7.07,  7.07),
-    "CD":    ("STAGE1",  "VSS",  4.2,   4.2),
+    "CD":    ("STAGE1",  "VSS",  2.0,   2.0),
     "CRESA": ("STARVEA", "VSS",  4.0,   4.0),
     "CRESB": ("STARVEB", "VSS",  4.0,   4.0),
 }
