@@ -160,6 +160,12 @@ XAI2 ARM_N ARM VDD VSS luatic_latch_drv
 * phase latch, ARM forces state A
 XLA CMPA ARM_N LB LA VDD VSS luatic_latch_aoi21
 XLB CMPB ARM LA LB VDD VSS luatic_latch_nor3
+* 50 fF MIM on each latch node (5 by 5 um at 2.0 fF/um2). With only the few
+* fF of its gates the latch resolved far within one solver step of 5 ns to
+* 20 ns, so a step taken across a one-shot edge left its state to the Newton
+* iteration, which flipped it with its inputs at the rails.
+XCLA LA VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCLB LB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XQA1 LA   QA_N VDD VSS luatic_latch_inv
 XQA2 QA_N QA   VDD VSS luatic_latch_inv
 XQB1 LB   QB_N VDD VSS luatic_latch_inv
