@@ -122,6 +122,56 @@ XPS RAMP DONE_N SNAP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.12
 .ends luatic_latch_timer
 
 * ----------------------------------------------------------------------------
+* Settling window
+* ----------------------------------------------------------------------------
+
+* OUTSIDE is high while ARM is high and VTH is outside a window around VREF.
+* The pair splits a tail of four bias copies. LOW_N falls when the VTH side
+* takes more than three of them and HIGH rises when it takes less than one,
+* so each edge of the window is the gate difference of a 3:1 current split:
+* -57/+58 mV at ss_cold, -60/+67 mV at tt and -66/+77 mV at ff_hot. The
+* pair's offset (13 mV sigma from the kit's 10.9 mV um) must stay well
+* inside it, or ARM would never end after an overrun. Everything is off,
+* and OUTSIDE low, while ARM is low.
+.subckt luatic_latch_window VTH VREF IBIAS ARM ARM_N OUTSIDE VDD VSS
+
+* tail, 212 nA (tt), switched by ARM
+XT1  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.48 of the mirror unit
+XT2  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XT1
+XT3  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XT1
+XT4  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XT1
+XTS  TAIL  ARM_N TS   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; plain pfet, under 1 pA/um off
+
+* input pair
+XPV  DV    VTH   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1.4  l=0.5  ad=0.406  as=0.406  pd=3.38 ps=3.38 ; 0.7 um2, about 6 fF on VTH when on
+XPR  DR    VREF  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1.4  l=0.5  ad=0.406  as=0.406  pd=3.38 ps=3.38 ; matches XPV
+
+* diode loads
+XDV1 DV    DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; unit of the 1:3 and 3:3 copies
+XDV2 DV    DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; as XDV1
+XDV3 DV    DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; as XDV1
+XDR  DR    DR    VSS  VSS sky130_fd_pr__nfet_01v8     w=1.5  l=4    ad=0.435  as=0.435  pd=3.58 ps=3.58 ; three units, same drain voltage as DV
+
+* low side, a third of the VTH current against one copy
+XCL  LOW_N DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; one diode unit
+XSL  SL    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XT1
+XWL  LOW_N ARM_N SL   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as XTS
+XRL  LOW_N ARM   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp only
+
+* high side, the whole VTH current against one copy
+XCH1 HIGH  DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; one diode unit
+XCH2 HIGH  DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; one diode unit
+XCH3 HIGH  DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; one diode unit
+XSH  SH    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XT1
+XWH  HIGH  ARM_N SH   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as XTS
+XRH  HIGH  ARM_N VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp only
+
+* outside when VTH is low or high
+XHI  HIGH  HIGH_N        VDD VSS luatic_latch_inv
+XOU  LOW_N HIGH_N OUTSIDE VDD VSS luatic_latch_nand2
+.ends luatic_latch_window
+
+* ----------------------------------------------------------------------------
 * Latch, phases and drivers
 * ----------------------------------------------------------------------------
 
@@ -145,12 +195,23 @@ XHS1 HS1       IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 a
 XHS2 HS2       IBIAS HS1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHS3 HS3       IBIAS HS2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHS4 HOLD_FEED IBIAS HS3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 255 fF MIM at 2.0 fF/um2, 15 us to the detector threshold (tt). Under ARM
-* the amplifier follows through the CINT short and lifts its own 0.7 pF of
-* input gate on SUM from a 57 nA load, 0.08 V/us: from the 0 V that an
-* overrun leaves, VTH needs about 11 us to settle at VREF (tt).
-XHC HOLD_RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=11.29 l=11.29
-XHT REQ HOLD_FEED HOLD_RAMP HOLD_DONE HOLD_PENDING VDD VSS luatic_latch_timer
+* 128 fF MIM at 2.0 fF/um2, 7.5 us to the detector threshold (tt)
+XHC HOLD_RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* After an overrun the timer runs only while VTH is inside the settling
+* window, and starts again each time VTH leaves it. An ARM that saw INIT
+* (power-up, or a bias that dropped out) runs the timer from the request
+* alone: the amplifier starts cold, VTH enters the window only 33 us (tt)
+* to 48 us (ss_cold) after the supply ramp starts, and the first edge would
+* come after 50 us. Once the timer has expired the window is ignored, so
+* that the detector switching off as ARM falls can never restart it.
+XIS1 INIT      INIT_SEEN   INIT_SEEN_N VDD VSS luatic_latch_nor2
+XIS2 ARM_N     INIT_SEEN_N INIT_SEEN   VDD VSS luatic_latch_nor2
+XWIN VTH VREF IBIAS ARM ARM_N OUTSIDE VDD VSS luatic_latch_window
+XWON INIT_SEEN HOLD_DONE   WINDOW_ON   VDD VSS luatic_latch_nor2
+XHA  WINDOW_ON OUTSIDE     REQ HOLD_N  VDD VSS luatic_latch_aoi21
+XHI  HOLD_N    HOLD                    VDD VSS luatic_latch_inv
+XHT HOLD HOLD_FEED HOLD_RAMP HOLD_DONE HOLD_PENDING VDD VSS luatic_latch_timer
 
 * arm
 XAND REQ_QUIET HOLD_DONE ARM_SET VDD VSS luatic_latch_nand2
