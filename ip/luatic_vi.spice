@@ -145,28 +145,48 @@ CWT    TOP   VSS 20f ; wire estimate, string top to follower and amplifier
 * ----------------------------------------------------------------------------
 * Trimmed resistor
 * ----------------------------------------------------------------------------
-* R0 is 100 units of length lunit. One unit of 29.06 um on w 1.41 is about
-* 43 kOhm at 2000 ohm/sq, so R0 is about 4.3 MOhm, which centres code 25 on
-* 100 kHz with the timing capacitance of the core at tt. The 4100 um2 of R0
-* keeps the mismatch near 0.07%. The length is a subcircuit parameter and not a .param line
-* because a .param inside a subcircuit that is read twice stops ngspice.
-.subckt luatic_vi_res VDD VSS TOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 lunit=29.06
+* R0 is 100 units, and every part of the string is res_xhigh_po in series
+* with res_high_po of about the same resistance, so the temperature
+* coefficient of R does not move with the code. ngspice drops the body
+* coefficient of res_xhigh_po (-2.47e-3/K on the model card), which the drift
+* bench applies to the res_xhigh_po share it measures at node FX; res_high_po
+* keeps its +0.514e-3/K. One unit is 21.5 kOhm of res_xhigh_po (14.53 um on
+* w 1.41 at 2000 ohm/sq) and 21.5 kOhm of res_high_po (21.48 um on w 0.35 at
+* 996 ohm/um), so R0 stays at about 4.3 MOhm and code 25 at 100 kHz at tt.
+* The lengths are subcircuit parameters and not .param lines because a
+* .param inside a subcircuit that is read twice stops ngspice.
+.subckt luatic_vi_res VDD VSS TOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 xunit=14.53 hunit=21.48
 
-* fixed part
-XRF1   TOP  RF1  VSS sky130_fd_pr__res_xhigh_po w=1.41 l={25*lunit}
-XRF2   RF1  RF2  VSS sky130_fd_pr__res_xhigh_po w=1.41 l={25*lunit}
-XRF3   RF2  T5   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={25*lunit}
+* fixed part, res_xhigh_po
+* 2050 um2 of res_xhigh_po in R0 keeps its share of the mismatch near 0.05%
+XRF1   TOP  RF1  VSS sky130_fd_pr__res_xhigh_po w=1.41 l={25*xunit}
+XRF2   RF1  RF2  VSS sky130_fd_pr__res_xhigh_po w=1.41 l={25*xunit}
+XRF3   RF2  FX   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={25*xunit}
+
+* fixed part, res_high_po
+* kit width 0.35, 750 um2 in R0 for under 0.04% of mismatch
+XHF1   FX   HF1  VSS sky130_fd_pr__res_high_po  w=0.35 l={25*hunit}
+XHF2   HF1  HF2  VSS sky130_fd_pr__res_high_po  w=0.35 l={25*hunit}
+XHF3   HF2  T5   VSS sky130_fd_pr__res_high_po  w=0.35 l={25*hunit}
 
 * binary segments
-XRS5   T5   T4   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={32*lunit}
-XRS4   T4   T3   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={16*lunit}
-XRS3   T3   T2   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={8*lunit}
-XRS2   T2   T1   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={4*lunit}
-XRS1   T1   T0   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={2*lunit}
-XRS0   T0   VSS  VSS sky130_fd_pr__res_xhigh_po w=1.41 l={lunit}
+* each segment in the same ratio as the fixed part
+XRS5   T5   H5   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={32*xunit}
+XHS5   H5   T4   VSS sky130_fd_pr__res_high_po  w=0.35 l={32*hunit}
+XRS4   T4   H4   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={16*xunit}
+XHS4   H4   T3   VSS sky130_fd_pr__res_high_po  w=0.35 l={16*hunit}
+XRS3   T3   H3   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={8*xunit}
+XHS3   H3   T2   VSS sky130_fd_pr__res_high_po  w=0.35 l={8*hunit}
+XRS2   T2   H2   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={4*xunit}
+XHS2   H2   T1   VSS sky130_fd_pr__res_high_po  w=0.35 l={4*hunit}
+XRS1   T1   H1   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={2*xunit}
+XHS1   H1   T0   VSS sky130_fd_pr__res_high_po  w=0.35 l={2*hunit}
+XRS0   T0   H0   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={xunit}
+XHS0   H0   VSS  VSS sky130_fd_pr__res_high_po  w=0.35 l={hunit}
 
 * bypass switches
-* 1.0 kOhm on at ff with 0.25 V on the source, 2.7% of one unit
+* 1.43 kOhm on at ss, 1.62 V and 105 C with 0.15 V on the source, 2.9% of
+* the smallest segment there
 XS5    T5   SB5  T4   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
 XS4    T4   SB4  T3   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
 XS3    T3   SB3  T2   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58

@@ -204,6 +204,30 @@ def settling_time(time, clock, threshold, tolerance, final_periods=10):
 
 
 # ---------------------------------------------------------------------------
+# Resistor string
+# ---------------------------------------------------------------------------
+
+def voltage_share(time, top, tap, bottom, start=0.0):
+    """Share of the voltage from top to bottom that falls between top and tap.
+
+    Each voltage is averaged over the record from start on.  The tap must
+    lie between the two ends, so a share outside 0 to 1 (a swapped or
+    wrong node) is an error.
+    """
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("fewer than two points in the window")
+    across = float(np.mean(top[window] - bottom[window]))
+    upper = float(np.mean(top[window] - tap[window]))
+    if across <= 0:
+        raise MeasureError(f"no voltage across the string ({across:.3g} V)")
+    share = upper / across
+    if not 0 < share < 1:
+        raise MeasureError(f"tap outside the string (share {share:.3g})")
+    return share
+
+
+# ---------------------------------------------------------------------------
 # Bias and loops
 # ---------------------------------------------------------------------------
 

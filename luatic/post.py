@@ -113,20 +113,42 @@ def card_correction(temperature, sheet_ohms):
     return 1 + card_tc1(sheet_ohms) * delta + CARD_TC2 * delta ** 2
 
 
+def temperature_label(temperature):
+    return f"m{-temperature}" if temperature < 0 else f"{temperature}"
+
+
+def deviation_from_room(values):
+    return max(abs(value / values[27] - 1) for value in values.values())
+
+
 def drift(folder, sheet_ohms):
     simulated = {}
+    shares = {}
     for temperature in DRIFT_TEMPERATURES:
-        label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
-        time, (clock, rail) = measure.load_record(folder / f"drift_{label}.txt", 2)
+        label = temperature_label(temperature)
+        time, (clock, rail, top, tap, bottom) = measure.load_record(folder / f"drift_{label}.txt", 5)
         threshold = float(np.mean(rail[time >= MEASURE_FROM])) / 2
         simulated[temperature] = measure.frequency(time, clock, threshold, MEASURE_FROM)
+        shares[temperature] = measure.voltage_share(time, top, tap, bottom, MEASURE_FROM)
         show(f"freq_{label}_khz", simulated[temperature] / 1e3)
-    corrected = {t: f / card_correction(t, sheet_ohms) for t, f in simulated.items()}
-    for temperature, value in corrected.items():
-        label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
-        show(f"freq_card_{label}_khz", value / 1e3)
-    show("deviation_sim_pct", 100 * max(abs(f / simulated[27] - 1) for f in simulated.values()), 4)
-    show("deviation_pct", 100 * max(abs(f / corrected[27] - 1) for f in corrected.values()), 4)
+        show(f"share_{label}", shares[temperature], 4)
+
+    # card coefficient on the res_xhigh_po share
+    estimated = {}
+    uncompensated = {}
+    for temperature, frequency_hz in simulated.items():
+        share = shares[temperature]
+        factor = card_correction(temperature, sheet_ohms)
+        estimated[temperature] = frequency_hz / (share * factor + 1 - share)
+        # The res_xhigh_po body does not move in the run, so the simulated R
+        # is that body over its share. Scaling by the share removes the
+        # res_high_po coefficient before the card's is applied to all of R.
+        uncompensated[temperature] = frequency_hz / (share * factor)
+        show(f"freq_est_{temperature_label(temperature)}_khz", estimated[temperature] / 1e3)
+
+    show("deviation_sim_pct", 100 * deviation_from_room(simulated), 4)
+    show("deviation_uncomp_pct", 100 * deviation_from_room(uncompensated), 4)
+    show("deviation_pct", 100 * deviation_from_room(estimated), 4)
 
 
 def startup(folder):

@@ -173,6 +173,38 @@ def test_half_swing_is_no_edge():
 
 
 # ---------------------------------------------------------------------------
+# Resistor share
+# ---------------------------------------------------------------------------
+
+def test_voltage_share_known_answer():
+    time = np.linspace(0.0, 300e-6, 301)
+    top = np.full_like(time, 0.5)
+    tap = np.full_like(time, 0.2)
+    bottom = np.full_like(time, 0.1)
+    # ramp before the window must not count
+    tap[time < 100e-6] = 0.45
+    assert measure.voltage_share(time, top, tap, bottom, 100e-6) == pytest.approx(0.75, abs=1e-9)
+
+
+def test_voltage_share_refuses_swapped_ends():
+    time = np.linspace(0.0, 300e-6, 301)
+    top = np.full_like(time, 0.5)
+    bottom = np.full_like(time, 0.1)
+    tap = np.full_like(time, 0.2)
+    with pytest.raises(MeasureError, match="no voltage"):
+        measure.voltage_share(time, bottom, tap, top)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.voltage_share(time, top, np.full_like(time, 0.6), bottom)
+
+
+def test_voltage_share_needs_a_window():
+    time = np.linspace(0.0, 300e-6, 301)
+    value = np.full_like(time, 0.5)
+    with pytest.raises(MeasureError):
+        measure.voltage_share(time, value, value - 0.1, value - 0.4, 400e-6)
+
+
+# ---------------------------------------------------------------------------
 # Loops and bias
 # ---------------------------------------------------------------------------
 
@@ -294,20 +326,50 @@ def test_supply_deviation_is_the_worst_step(tmp_path, capsys, low, high):
     assert figures(capsys)["deviation_pct"] == pytest.approx(1.0, abs=0.02)
 
 
-def test_drift_applies_the_card_coefficients(tmp_path, capsys, monkeypatch):
+def card_factor(temperature):
+    # tc1 -2.47e-3, tc2 2.7e-6 from 25 C at 2000 ohm/sq
+    return 1 - 2.47e-3 * (temperature - 25) + 2.7e-6 * (temperature - 25) ** 2
+
+
+def write_drift(folder, bodies):
+    """Drift records of a string with a res_xhigh_po body of 1 over bodies[T] of res_high_po."""
     time = np.arange(0.0, 300e-6, 5e-9)
     rail = np.full_like(time, 1.8)
-    for label in ("m40", "27", "105"):
-        clock = clock_from_frequencies(time, [(300e-6 + 1e-9, 100e3)])
-        write_record(tmp_path / f"drift_{label}.txt", time, clock * rail, rail)
+    for temperature, body in bodies.items():
+        label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
+        clock = clock_from_frequencies(time, [(300e-6 + 1e-9, 200e3 / (1 + body))])
+        top = np.full_like(time, 0.5)
+        tap = top - 0.4 / (1 + body)
+        bottom = top - 0.4
+        write_record(folder / f"drift_{label}.txt", time, clock * rail, rail, top, tap, bottom)
+
+
+def test_drift_applies_the_card_coefficient_to_the_share(tmp_path, capsys, monkeypatch):
+    # the res_high_po half moves by +15% and -10% in the run
+    write_drift(tmp_path, {-40: 0.9, 27: 1.0, 105: 1.15})
     monkeypatch.setenv("SIGNOFF_RES", "typ")
     assert post.main(["drift", "--dir", str(tmp_path)]) == 0
     values = figures(capsys)
-    assert values["deviation_sim_pct"] == pytest.approx(0.0, abs=0.01)
-    # tc1 -2.47e-3, tc2 2.7e-6 from 25 C: the body falls 18% at 105 C
-    expected = 100 * ((1 - 2.47e-3 * 2 + 2.7e-6 * 4) / (1 - 2.47e-3 * 80 + 2.7e-6 * 6400) - 1)
-    assert values["deviation_pct"] == pytest.approx(expected, abs=0.01)
-    assert values["deviation_pct"] == pytest.approx(21.4, abs=0.2)
+    assert values["share_27"] == pytest.approx(0.5, abs=1e-4)
+    assert values["share_105"] == pytest.approx(1 / 2.15, abs=1e-4)
+    assert values["deviation_sim_pct"] == pytest.approx(100 * (1 - 2 / 2.15), abs=0.01)
+    # with the card coefficient the string is K(T) + body(T)
+    expected = max(abs((card_factor(27) + 1.0) / (card_factor(t) + body) - 1)
+                   for t, body in ((-40, 0.9), (105, 1.15)))
+    assert values["deviation_pct"] == pytest.approx(100 * expected, abs=0.01)
+    assert values["deviation_pct"] == pytest.approx(3.71, abs=0.05)
+    # all of R as res_xhigh_po: the body falls 18% at 105 C
+    assert values["deviation_uncomp_pct"] == pytest.approx(21.4, abs=0.2)
+
+
+def test_drift_needs_the_tap(tmp_path, monkeypatch):
+    time = np.arange(0.0, 300e-6, 5e-9)
+    rail = np.full_like(time, 1.8)
+    clock = clock_from_frequencies(time, [(300e-6 + 1e-9, 100e3)])
+    for label in ("m40", "27", "105"):
+        write_record(tmp_path / f"drift_{label}.txt", time, clock * rail, rail)
+    monkeypatch.setenv("SIGNOFF_RES", "typ")
+    assert post.main(["drift", "--dir", str(tmp_path)]) == 1
 
 
 def test_drift_refuses_an_unknown_resistor_corner(tmp_path, monkeypatch):
@@ -384,3 +446,4 @@ def test_osc_refuses_a_current_of_the_wrong_sign(tmp_path):
     clock = clock_from_frequencies(time, [(300e-6 + 1e-9, 100e3)])
     write_record(tmp_path / "osc.txt", time, clock * rail, rail, np.full_like(time, 1e-6))
     assert post.main(["osc", "--dir", str(tmp_path)]) == 1
+
