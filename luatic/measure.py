@@ -203,6 +203,13 @@ def settling_time(time, clock, threshold, tolerance, final_periods=10):
     return edges[outside[-1] + 1]
 
 
+def high_time(time, signal, supply, share=0.5):
+    """Total time for which signal stays above share of the supply."""
+    high = signal > share * supply
+    steps = np.diff(time)
+    return float(np.sum(steps[high[:-1] & high[1:]]))
+
+
 # ---------------------------------------------------------------------------
 # Resistor string
 # ---------------------------------------------------------------------------

@@ -25,6 +25,8 @@ SUPPLY_LEVELS = (1.8, 1.62, 1.98)
 # the levels are 180 mV apart; edge currents move the rail by about 1 mV
 SUPPLY_BAND = 20e-3
 DRIFT_TEMPERATURES = (-40, 27, 105)
+# end of the supply and reference ramp of bench/slow_ramp.sp
+SLOW_RAMP_END = 1e-3
 # frequency windows around the overruns forced from 200 us (ramp A) and 300 us
 # (ramp B); bench/overrun.sp forces inside 25 us windows that start there
 OVERRUN_WINDOWS = {"before": (150e-6, 200e-6), "a": (250e-6, 300e-6), "b": (350e-6, 400e-6)}
@@ -158,6 +160,21 @@ def startup(folder):
     show("settle_us", measure.settling_time(time, clock, threshold, 0.01) * 1e6, 4)
 
 
+def slow_ramp(folder):
+    time, (clock, rail, init) = measure.load_record(folder / "slow_ramp.txt", 3)
+    final = float(np.mean(rail[time >= SLOW_RAMP_END]))
+    if abs(np.interp(SLOW_RAMP_END, time, rail) / final - 1) > 0.01:
+        raise MeasureError("supply not at its final value at the end of the ramp")
+    if abs(np.interp(SLOW_RAMP_END / 2, time, rail) / final - 0.5) > 0.05:
+        raise MeasureError("supply not halfway up in the middle of the ramp")
+    threshold = final / 2
+    show("first_edge_us", measure.first_full_swing_edge(time, clock, rail) * 1e6, 4)
+    show("init_high_us", measure.high_time(time, init, rail) * 1e6, 4)
+    show("short_phases", measure.short_phases(time, clock, threshold, SLOW_RAMP_END))
+    settle = measure.settling_time(time, clock, threshold, 0.01)
+    show("settle_us", max(0.0, settle - SLOW_RAMP_END) * 1e6, 4)
+
+
 def overrun(folder):
     time, (clock, rail, _) = measure.load_record(folder / "overrun.txt", 3)
     threshold = float(np.mean(rail[time >= MEASURE_FROM])) / 2
@@ -177,7 +194,7 @@ def overrun(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=["loop", "vi_start", "osc", "supply", "drift", "startup", "overrun"])
+    parser.add_argument("bench", choices=["loop", "vi_start", "osc", "supply", "drift", "startup", "slow_ramp", "overrun"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if not args.dir:

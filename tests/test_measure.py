@@ -447,3 +447,45 @@ def test_osc_refuses_a_current_of_the_wrong_sign(tmp_path):
     write_record(tmp_path / "osc.txt", time, clock * rail, rail, np.full_like(time, 1e-6))
     assert post.main(["osc", "--dir", str(tmp_path)]) == 1
 
+
+# ---------------------------------------------------------------------------
+# Slow supply ramp
+# ---------------------------------------------------------------------------
+
+def test_high_time_known_answer():
+    time = np.arange(0.0, 100e-6, 10e-9)
+    supply = ramp_supply(time)
+    signal = np.where((time > 20e-6) & (time < 50e-6), supply, 0.0)
+    assert measure.high_time(time, signal, supply) == pytest.approx(30e-6, abs=30e-9)
+
+
+def slow_ramp_record(folder, segments, stop=2e-3, ramp=1e-3):
+    time = np.arange(0.0, stop, 10e-9)
+    supply = ramp_supply(time, ramp)
+    clock = clock_from_frequencies(time, segments) * supply
+    init = np.where(time < 40e-6, supply, 0.0)
+    write_record(folder / "slow_ramp.txt", time, clock, supply, init)
+
+
+def test_slow_ramp_settling_from_the_end_of_the_ramp(tmp_path, capsys):
+    # 95 kHz until 1.4 ms, 100 kHz after
+    slow_ramp_record(tmp_path, [(1.4e-3, 95e3), (2e-3 + 1e-9, 100e3)])
+    assert post.main(["slow_ramp", "--dir", str(tmp_path)]) == 0
+    values = figures(capsys)
+    assert 400 <= values["settle_us"] <= 411
+    assert values["init_high_us"] == pytest.approx(40, abs=0.1)
+    assert values["short_phases"] == 0
+
+
+def test_slow_ramp_fails_on_a_dead_clock(tmp_path):
+    slow_ramp_record(tmp_path, [(2e-3 + 1e-9, 0.0)])
+    assert post.main(["slow_ramp", "--dir", str(tmp_path)]) == 1
+
+
+def test_slow_ramp_fails_on_a_missing_record(tmp_path):
+    assert post.main(["slow_ramp", "--dir", str(tmp_path)]) == 1
+
+
+def test_slow_ramp_refuses_a_fast_ramp(tmp_path):
+    slow_ramp_record(tmp_path, [(2e-3 + 1e-9, 100e3)], ramp=10e-6)
+    assert post.main(["slow_ramp", "--dir", str(tmp_path)]) == 1

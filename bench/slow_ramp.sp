@@ -1,0 +1,19 @@
+* slow_ramp: start-up from a 1 ms ramp of supply and reference together
+.param code=25
+.include bench/macro.spice
+
+vsup vsrc 0 pwl(0 0 1m {vdd})
+
+* The reference of the included bench ramps in 10 us. It is stretched to the
+* supply ramp here, so that the bias is never far from its target while the
+* supply rises, which is the case in which INIT may not assert.
+
+.control
+save v(clk) v(vdd) v(vref) v(xdut.init) v(xdut.xvi.top)
+alter @vref[pwl] = [ 0 0 1m 0.5 ]
+tran 20n 2m uic
+wrdata slow_ramp.txt v(clk) v(vdd) v(xdut.init)
+meas tran vr_v find v(xdut.xvi.top) at=1.99m
+meas tran vref_mid_v find v(vref) at=0.5m
+.endc
+.end
