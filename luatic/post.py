@@ -134,6 +134,7 @@ def drift(folder, sheet_ohms):
         shares[temperature] = measure.voltage_share(time, top, tap, bottom, MEASURE_FROM)
         show(f"freq_{label}_khz", simulated[temperature] / 1e3)
         show(f"share_{label}", shares[temperature], 4)
+        show(f"short_phases_{label}", measure.short_phases(time, clock, threshold, MEASURE_FROM))
 
     # card coefficient on the res_xhigh_po share
     estimated = {}
@@ -168,9 +169,10 @@ def slow_ramp(folder):
     if abs(np.interp(SLOW_RAMP_END / 2, time, rail) / final - 0.5) > 0.05:
         raise MeasureError("supply not halfway up in the middle of the ramp")
     threshold = final / 2
-    show("first_edge_us", measure.first_full_swing_edge(time, clock, rail) * 1e6, 4)
+    first_edge = measure.first_full_swing_edge(time, clock, rail)
+    show("first_edge_us", first_edge * 1e6, 4)
     show("init_high_us", measure.high_time(time, init, rail) * 1e6, 4)
-    show("short_phases", measure.short_phases(time, clock, threshold, SLOW_RAMP_END))
+    show("short_phases", measure.short_phases(time, clock, threshold, first_edge))
     settle = measure.settling_time(time, clock, threshold, 0.01)
     show("settle_us", max(0.0, settle - SLOW_RAMP_END) * 1e6, 4)
 

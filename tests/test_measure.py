@@ -352,6 +352,7 @@ def test_drift_applies_the_card_coefficient_to_the_share(tmp_path, capsys, monke
     values = figures(capsys)
     assert values["share_27"] == pytest.approx(0.5, abs=1e-4)
     assert values["share_105"] == pytest.approx(1 / 2.15, abs=1e-4)
+    assert values["short_phases_27"] == 0
     assert values["deviation_sim_pct"] == pytest.approx(100 * (1 - 2 / 2.15), abs=0.01)
     # with the card coefficient the string is K(T) + body(T)
     expected = max(abs((card_factor(27) + 1.0) / (card_factor(t) + body) - 1)
