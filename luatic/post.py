@@ -25,6 +25,8 @@ SUPPLY_LEVELS = (1.8, 1.62, 1.98)
 # the levels are 180 mV apart; edge currents move the rail by about 1 mV
 SUPPLY_BAND = 20e-3
 DRIFT_TEMPERATURES = (-40, 27, 105)
+# end of the supply and reference ramp of bench/slow_ramp.sp
+SLOW_RAMP_END = 1e-3
 # frequency windows around the overruns forced from 200 us (ramp A) and 300 us
 # (ramp B); bench/overrun.sp forces inside 25 us windows that start there
 OVERRUN_WINDOWS = {"before": (150e-6, 200e-6), "a": (250e-6, 300e-6), "b": (350e-6, 400e-6)}
@@ -134,20 +136,43 @@ def card_correction(temperature, sheet_ohms):
     return 1 + card_tc1(sheet_ohms) * delta + CARD_TC2 * delta ** 2
 
 
+def temperature_label(temperature):
+    return f"m{-temperature}" if temperature < 0 else f"{temperature}"
+
+
+def deviation_from_room(values):
+    return max(abs(value / values[27] - 1) for value in values.values())
+
+
 def drift(folder, sheet_ohms):
     simulated = {}
+    shares = {}
     for temperature in DRIFT_TEMPERATURES:
-        label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
-        time, (clock, rail) = measure.load_record(folder / f"drift_{label}.txt", 2)
+        label = temperature_label(temperature)
+        time, (clock, rail, top, tap, bottom) = measure.load_record(folder / f"drift_{label}.txt", 5)
         threshold = float(np.mean(rail[time >= MEASURE_FROM])) / 2
         simulated[temperature] = measure.frequency(time, clock, threshold, MEASURE_FROM)
+        shares[temperature] = measure.voltage_share(time, top, tap, bottom, MEASURE_FROM)
         show(f"freq_{label}_khz", simulated[temperature] / 1e3)
-    corrected = {t: f / card_correction(t, sheet_ohms) for t, f in simulated.items()}
-    for temperature, value in corrected.items():
-        label = f"m{-temperature}" if temperature < 0 else f"{temperature}"
-        show(f"freq_card_{label}_khz", value / 1e3)
-    show("deviation_sim_pct", 100 * max(abs(f / simulated[27] - 1) for f in simulated.values()), 4)
-    show("deviation_pct", 100 * max(abs(f / corrected[27] - 1) for f in corrected.values()), 4)
+        show(f"share_{label}", shares[temperature], 4)
+        show(f"short_phases_{label}", measure.short_phases(time, clock, threshold, MEASURE_FROM))
+
+    # card coefficient on the res_xhigh_po share
+    estimated = {}
+    uncompensated = {}
+    for temperature, frequency_hz in simulated.items():
+        share = shares[temperature]
+        factor = card_correction(temperature, sheet_ohms)
+        estimated[temperature] = frequency_hz / (share * factor + 1 - share)
+        # The res_xhigh_po body does not move in the run, so the simulated R
+        # is that body over its share. Scaling by the share removes the
+        # res_high_po coefficient before the card's is applied to all of R.
+        uncompensated[temperature] = frequency_hz / (share * factor)
+        show(f"freq_est_{temperature_label(temperature)}_khz", estimated[temperature] / 1e3)
+
+    show("deviation_sim_pct", 100 * deviation_from_room(simulated), 4)
+    show("deviation_uncomp_pct", 100 * deviation_from_room(uncompensated), 4)
+    show("deviation_pct", 100 * deviation_from_room(estimated), 4)
 
 
 def startup(folder):
@@ -156,6 +181,22 @@ def startup(folder):
     threshold = float(np.mean(rail[-max(1, len(rail) // 20):])) / 2
     show("settle_us", measure.settling_time(time, clock, threshold, 0.01) * 1e6, 4)
     latch_changes(folder)
+
+
+def slow_ramp(folder):
+    time, (clock, rail, init) = measure.load_record(folder / "slow_ramp.txt", 3)
+    final = float(np.mean(rail[time >= SLOW_RAMP_END]))
+    if abs(np.interp(SLOW_RAMP_END, time, rail) / final - 1) > 0.01:
+        raise MeasureError("supply not at its final value at the end of the ramp")
+    if abs(np.interp(SLOW_RAMP_END / 2, time, rail) / final - 0.5) > 0.05:
+        raise MeasureError("supply not halfway up in the middle of the ramp")
+    threshold = final / 2
+    first_edge = measure.first_full_swing_edge(time, clock, rail)
+    show("first_edge_us", first_edge * 1e6, 4)
+    show("init_high_us", measure.high_time(time, init, rail) * 1e6, 4)
+    show("short_phases", measure.short_phases(time, clock, threshold, first_edge))
+    settle = measure.settling_time(time, clock, threshold, 0.01)
+    show("settle_us", max(0.0, settle - SLOW_RAMP_END) * 1e6, 4)
 
 
 def overrun(folder):
@@ -178,7 +219,7 @@ def overrun(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=["loop", "vi_start", "osc", "supply", "drift", "startup", "overrun"])
+    parser.add_argument("bench", choices=["loop", "vi_start", "osc", "supply", "drift", "startup", "slow_ramp", "overrun"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if not args.dir:
