@@ -10,12 +10,13 @@ vsup vsrc 0 pwl(0 0 10u {vdd})
 * card, which ngspice drops, to that share alone.
 
 .control
-save v(clk) v(vdd) v(xdut.xvi.top) v(xdut.xvi.xres.fx) v(xdut.xvi.xres.t5)
+save v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm) v(xdut.xvi.top) v(xdut.xvi.xres.fx) v(xdut.xvi.xres.t5)
 
 * cold
 option temp=-40
 tran 20n 300u uic
 wrdata drift_m40.txt v(clk) v(vdd) v(xdut.xvi.top) v(xdut.xvi.xres.fx) v(xdut.xvi.xres.t5)
+wrdata latch_m40.txt v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm)
 meas tran vr_m40_v find v(xdut.xvi.top) at=299u
 reset
 
@@ -23,6 +24,7 @@ reset
 option temp=27
 tran 20n 300u uic
 wrdata drift_27.txt v(clk) v(vdd) v(xdut.xvi.top) v(xdut.xvi.xres.fx) v(xdut.xvi.xres.t5)
+wrdata latch_27.txt v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm)
 meas tran vr_v find v(xdut.xvi.top) at=299u
 reset
 
@@ -30,6 +32,7 @@ reset
 option temp=105
 tran 20n 300u uic
 wrdata drift_105.txt v(clk) v(vdd) v(xdut.xvi.top) v(xdut.xvi.xres.fx) v(xdut.xvi.xres.t5)
+wrdata latch_105.txt v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm)
 meas tran vr_105_v find v(xdut.xvi.top) at=299u
 .endc
 .end

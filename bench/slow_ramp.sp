@@ -9,10 +9,11 @@ vsup vsrc 0 pwl(0 0 1m {vdd})
 * supply rises, which is the case in which INIT may not assert.
 
 .control
-save v(clk) v(vdd) v(vref) v(xdut.init) v(xdut.xvi.top)
+save v(clk) v(vdd) v(vref) v(xdut.init) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm) v(xdut.xvi.top)
 alter @vref[pwl] = [ 0 0 1m 0.5 ]
 tran 20n 2m uic
 wrdata slow_ramp.txt v(clk) v(vdd) v(xdut.init)
+wrdata latch.txt v(clk) v(vdd) v(xdut.cmpa) v(xdut.cmpb) v(xdut.arm)
 meas tran vr_v find v(xdut.xvi.top) at=1.99m
 meas tran vref_mid_v find v(vref) at=0.5m
 .endc

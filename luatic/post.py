@@ -173,6 +173,7 @@ def drift(folder, sheet_ohms):
     show("deviation_sim_pct", 100 * deviation_from_room(simulated), 4)
     show("deviation_uncomp_pct", 100 * deviation_from_room(uncompensated), 4)
     show("deviation_pct", 100 * deviation_from_room(estimated), 4)
+    latch_changes(folder)
 
 
 def startup(folder):
@@ -197,6 +198,7 @@ def slow_ramp(folder):
     show("short_phases", measure.short_phases(time, clock, threshold, first_edge))
     settle = measure.settling_time(time, clock, threshold, 0.01)
     show("settle_us", max(0.0, settle - SLOW_RAMP_END) * 1e6, 4)
+    latch_changes(folder)
 
 
 def overrun(folder):

@@ -427,6 +427,7 @@ def write_drift(folder, bodies):
         tap = top - 0.4 / (1 + body)
         bottom = top - 0.4
         write_record(folder / f"drift_{label}.txt", time, clock * rail, rail, top, tap, bottom)
+        write_latch(folder, time, clock * rail, rail, f"latch_{label}.txt")
 
 
 def test_drift_applies_the_card_coefficient_to_the_share(tmp_path, capsys, monkeypatch):
@@ -561,6 +562,7 @@ def slow_ramp_record(folder, segments, stop=2e-3, ramp=1e-3):
     clock = clock_from_frequencies(time, segments) * supply
     init = np.where(time < 40e-6, supply, 0.0)
     write_record(folder / "slow_ramp.txt", time, clock, supply, init)
+    write_latch(folder, time, clock, supply)
 
 
 def test_slow_ramp_settling_from_the_end_of_the_ramp(tmp_path, capsys):
