@@ -150,21 +150,22 @@ CWT    TOP   VSS 20f ; wire estimate, string top to follower and amplifier
 * coefficient of R does not move with the code. ngspice drops the body
 * coefficient of res_xhigh_po (-2.47e-3/K on the model card), which the drift
 * bench applies to the res_xhigh_po share it measures at node FX; res_high_po
-* keeps its +0.514e-3/K. One unit is 21.5 kOhm of res_xhigh_po (14.53 um on
-* w 1.41 at 2000 ohm/sq) and 21.5 kOhm of res_high_po (21.48 um on w 0.35 at
-* 996 ohm/um), so R0 stays at about 4.3 MOhm and code 25 at 100 kHz at tt.
+* keeps its +0.514e-3/K. One unit is 20.4 kOhm of res_xhigh_po (13.79 um on
+* w 1.41 at 2000 ohm/sq) and 20.4 kOhm of res_high_po (20.38 um on w 0.35 at
+* 996 ohm/um). R0 is then about 4.08 MOhm, which puts code 25 at 100 kHz at
+* tt with the extracted wiring of the drawn core (56 fF on each ramp).
 * The lengths are subcircuit parameters and not .param lines because a
 * .param inside a subcircuit that is read twice stops ngspice.
-.subckt luatic_vi_res VDD VSS TOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 xunit=14.53 hunit=21.48
+.subckt luatic_vi_res VDD VSS TOP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 xunit=13.79 hunit=20.38
 
 * fixed part, res_xhigh_po
-* 2050 um2 of res_xhigh_po in R0 keeps its share of the mismatch near 0.05%
+* 1940 um2 of res_xhigh_po in R0 keeps its share of the mismatch near 0.05%
 XRF1   TOP  RF1  VSS sky130_fd_pr__res_xhigh_po w=1.41 l={25*xunit}
 XRF2   RF1  RF2  VSS sky130_fd_pr__res_xhigh_po w=1.41 l={25*xunit}
 XRF3   RF2  FX   VSS sky130_fd_pr__res_xhigh_po w=1.41 l={25*xunit}
 
 * fixed part, res_high_po
-* kit width 0.35, 750 um2 in R0 for under 0.04% of mismatch
+* kit width 0.35, 710 um2 in R0 for under 0.04% of mismatch
 XHF1   FX   HF1  VSS sky130_fd_pr__res_high_po  w=0.35 l={25*hunit}
 XHF2   HF1  HF2  VSS sky130_fd_pr__res_high_po  w=0.35 l={25*hunit}
 XHF3   HF2  T5   VSS sky130_fd_pr__res_high_po  w=0.35 l={25*hunit}
