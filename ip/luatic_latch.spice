@@ -105,10 +105,17 @@ XPO Y SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 .subckt luatic_latch_timer HOLD FEED RAMP EXPIRED RUNNING VDD VSS
 XCG HOLD EXPIRED CHARGE VDD VSS luatic_latch_nor2
 XDG CHARGE DUMP VDD VSS luatic_latch_inv
-* steering and reset switches, nfet L 0.15 leaks 44 pA/um (ff)
+* steering switches, nfet L 0.15 leaks 44 pA/um (ff)
 XSC RAMP CHARGE FEED VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSD VSS  DUMP   FEED VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRS RAMP HOLD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reset
+* Two 0.5/20 in series sink about 3 uA, so RAMP needs tens of ns to fall.
+* With a short reset the ARM hold loop (ARM, window, HOLD, RAMP, ARM) had a
+* second solution that a 8 ns solver step reached in one Newton solve at a
+* comparator edge, and ARM rose with no request (osc, tt, one of 30 samples).
+XRS1 RAMP HOLD  RS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145  as=0.145  pd=1.58 ps=1.58
+XRS2 RS   HOLD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145  as=0.145  pd=1.58 ps=1.58
 
 * threshold near the nfet VGS at 1.5 uA/sq, 0.68 V (tt)
 XND DONE_N RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
