@@ -64,14 +64,16 @@ CROSSINGS := slow_cold fast_hot_low slow_rc_low fast_rc_high
 
 crossings: venv
 	mkdir -p build/crossings
+	status=0; \
 	for corner in $(CROSSINGS); do \
 	  signoff sim bench/crossings.toml osc vi_loop vi_start ea_loop --corner $$corner \
-	    --samples 0 --out build/crossings/$$corner | tee build/crossings/$$corner.log; \
-	done
+	    --samples 0 --out build/crossings/$$corner | tee build/crossings/$$corner.log || status=1; \
+	done; \
 	signoff sim bench/crossings.toml trim --corner slow_rc_low,fast_rc_high \
-	  --out build/crossings/trim | tee build/crossings/trim.log
+	  --out build/crossings/trim | tee build/crossings/trim.log || status=1; \
 	signoff sim signoff/luatic.toml osc --corner ff_hot --at code=0 --samples 0 \
-	  --out build/crossings/code0 | tee build/crossings/code0.log
+	  --out build/crossings/code0 | tee build/crossings/code0.log || status=1; \
+	exit $$status
 
 # tests and sign-off
 test: venv

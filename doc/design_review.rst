@@ -144,7 +144,104 @@ which is not built yet.
        changes only while TEST is low.
      - Test logic not built yet; the rule stands in its pending row.
 
-3. Kit hazards found in design
+3. Review of the revision after the first cut
+=============================================
+
+The first cut was read as a design review would read it: its netlists, the
+waveforms of its ss_cold oscillation, its sign-off run and a set of stress
+runs. The plan was then revised (composite resistor, latch rule, core bench
+and port pair, budget) and read once more against the specification and the
+first cut. The findings are below with the fix built and the test or run
+that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - A core-alone EA bench with a fixed gate voltage on IBIAS gives about
+       half the bias at ss_cold and 1.5 times at ff_hot, so its margin would
+       be read at a bias the macro never has.
+     - high
+     - core_loop feeds 0.5 V over the macro's own trim string at code 25,
+       copied by a current source of 1 GOhm output resistance, into a
+       diode-connected master unit (four pfet_01v8_lvt 3.5/20 in series)
+       with 5 pF on the line, and keeps the DC path to SUM.
+     - Row core_ea_phase_margin of the core's configuration at every
+       corner; its own row core_loop_summing_node (10 mV).
+   * - R11
+     - The layout's device list missed nfet_01v8_lvt and the plain
+       pfet_01v8 of the core.
+     - medium
+     - The layout script draws all four MOS types and the MIM, with LVTN
+       over the lvt devices alone.
+     - DRC (Magic and the kit's KLayout deck) and LVS of the drawn core.
+   * - R12
+     - The composite resistor departs from a res_xhigh_po resistor alone,
+       since about half of VREF falls across res_high_po.
+     - medium
+     - Kept, because no res_xhigh_po alone meets the drift row. Every part
+       of the trim string is split in the same ratio, so the coefficient
+       does not move with the code.
+     - Bench drift: deviation_pct (card coefficient on the measured
+       res_xhigh_po share), deviation_sim_pct and deviation_uncomp_pct;
+       rows temperature_drift and trimmed_frequency.
+   * - R13
+     - Short clock phases follow the solver's details, and a 10-period
+       window sees a one-in-400-us event only a quarter of the time.
+     - high
+     - Found as far as runs can show it: the Newton solve of a step that
+       crosses a high-gain edge settles the fast latch in either state, with
+       every input of the latch at its rail (design failures, section 3.8).
+       50 fF on each latch node and a slow timer reset (section 2.7) are
+       built; they cure the ss_cold case but not every supply step at tt,
+       so startup keeps a 2 ns step limit and the case stays open.
+     - Every transient bench counts, over its whole run after the supply
+       settles, the latch changes that no comparator edge or ARM explains:
+       rows osc_, supply_, drift_, startup_, overrun_ and
+       slow_ramp_unexplained_changes at every corner; tests
+       ``test_unexplained_changes_*``.
+   * - R14
+     - The CPU budget left out the overrun bench and the planted faults'
+       reruns.
+     - low
+     - Budget from measured times; the sign-off log gives the wall time of
+       each configuration.
+     - ``build/signoff-run-*.log`` of CI.
+   * - R15
+     - ARM ended on a 15 us timer before VTH had settled at VREF, so the
+       frequency was 1.65% off after an overrun at tt.
+     - medium
+     - After an overrun ARM holds until VTH has stayed for 7.5 us (tt)
+       inside a window of about ±60 mV around VREF, sensed by a pair that
+       is powered only under ARM. A power-up ARM keeps the timer alone,
+       because the cold amplifier would delay the first edge past 50 us.
+     - Row overrun_recovery at every corner; rows startup_first_edge and
+       startup_settling.
+   * - R16
+     - ea_loop rebuilt the core's capacitors and switches in the bench, so
+       it would still read the schematic's loop once the core was drawn.
+     - medium
+     - luatic_core brings out VTHO (the EA output) and VTH (comparators and
+       CINT), joined in the top level; ea_loop and core_loop instantiate
+       luatic_core and break the loop between them.
+     - Rows ea_phase_margin and core_ea_phase_margin.
+   * - R17
+     - ``make check`` needed pytest and matplotlib, which only CI
+       installed.
+     - low
+     - make builds the project's own environment (build/venv) from
+       requirements.txt before any target that runs Python or the
+       sign-off, and puts it first on PATH.
+     - .ci/run calls ``make check`` alone, on a fresh clone with an empty
+       HOME.
+
+4. Kit hazards found in design
 ==============================
 
 The sizing tables showed that short pfet_01v8_lvt devices leak heavily at

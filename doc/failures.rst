@@ -51,27 +51,34 @@ and the error amplifier.
 ---------------------------------------------------
 
 At power-up VTH sits near 0 V while ARM shorts CINT, and the loop then runs
-VTH up to about 1.05 V before it settles, so the frequency is still 0.5%
-from final 150 us after the supply ramp. The error amplifier is stable as a
-follower (63.7 degrees at ff_hot in ``ea_loop``), but its first stage starts
+VTH up to about 1.05 V before it settles, so the frequency was still 0.5%
+from final 150 us after the supply ramp. The amplifier's first stage starts
 cold: the gates of its NMOS load mirror (about 1 pF) charge from the 44 nA
-tail in about 10 us after the bias is up, and ARM holds for only about 5 us
-after INIT falls. The rows still passed (startup_settling 125 us at tt in that cut). The
-hold is now 15 us at tt (see 2.3), longer than the cold start; whether VTH
-now leaves ARM at VREF after power-up was not checked. A hold that ends on
-VTH reaching VREF instead of on a timer would remove the case at every
-corner and is not built yet. Run: a scratch copy of ``osc`` at tt saving ARM, VTH,
-SUM and the first-stage nodes of the amplifier over the first 20 us.
+tail in about 10 us after the bias is up. A hold that waits for VTH to
+settle at VREF after power-up was tried with the settling window of 2.3:
+the cold amplifier left VTH outside the window until 33 us (tt) to 48 us
+(ss_cold), and the first edge came at 67 us at ss_cold (limit 50 us). The
+window therefore acts only on an ARM that did not see INIT, and a power-up
+ARM ends on the hold timer (7.5 us at tt) as before. The settling rows
+cover what follows (startup_settling, 119 us at tt and 153 us at ss_cold
+at a 20 ns step). Runs: scratch copies of ``startup`` at tt and ss_cold
+with ARM, VTH and the window output saved.
 
 2.2 INIT does not assert on a slow supply ramp at ff_hot
 --------------------------------------------------------
 
 luatic_vi judges the bias ready against VREF/R, and VREF ramps with VDD, so
-on a 100 us ramp at ff_hot the current is always near its target and INIT
-never goes high. ARM is then held only by the overrun detectors until the
-bias is up. The startup bench ramps the supply in 10 us and is not affected.
-This stays open in ``signoff/pending`` (key slow_ramp_init). Run:
-``signoff sim vi_start`` at ff_hot.
+on a slow ramp at ff_hot the current is always near its target and INIT
+never goes high (0 us of INIT in ``slow_ramp`` at ff_hot, against 303 us at
+tt and 335 us at ss_cold). The oscillator still starts and settles: with
+VDD and VREF ramped together over 1 ms, the first edge comes at 952 us to
+955 us and the frequency stays within 1% from 16 us to 28 us after the end
+of the ramp at every corner (rows slow_ramp_settling, limit 1000 us). A
+scratch copy at ff_hot with ARM and OVR saved showed ARM high from 160 us
+to 233 us (VDD from 0.32 V to 0.46 V) from the latch's own power-up state,
+no overrun, and VTH following VREF up the ramp. INIT was left as it is.
+Runs: ``signoff sim signoff/luatic.toml slow_ramp`` at each corner (on the
+schematic core, before the drawn core was taken in).
 
 2.3 Slow recovery of VTH after an overrun
 -----------------------------------------
@@ -97,10 +104,19 @@ VREF. Attempts, each with ``signoff sim overrun`` at the corners named:
   1.65% at tt, 0.86% at ss_cold, 0.02% at ff_hot. VTH still overshoots to
   0.87 V under ARM at tt and leaves ARM at 0.59 V. Kept; the first edge at
   tt moved from 18.4 us to 28.8 us (limit 50 us).
+- ARM held until VTH has stayed inside a window around VREF for the hold
+  time. A window detector in luatic_latch (an lvt pair of 1.4/0.5 um on
+  VTH and VREF, a tail of four bias copies switched by ARM, the VTH-side
+  current compared at 3:1 and 1:3) gives edges of -57/+58 mV at ss_cold,
+  -60/+67 mV at tt and -66/+77 mV at ff_hot, draws nothing while ARM is
+  low, and restarts the hold timer while VTH is outside. With a 5 us hold
+  ss_cold read 1.16%, with 10 us 0.82% to 0.94%, and with 7.5 us 0.41% at
+  tt, 0.41% at ss_cold and 0.25% at ff_hot. Kept, at 7.5 us.
 
-The row stays open at tt in ``signoff/pending``. A hold that ends on VTH
-settling at VREF, or an amplifier that settles as a follower within the
-hold, is the next step.
+Row overrun_recovery is met at every corner on the schematic core. The
+window pair's offset (about 13 mV sigma, estimated from the kit's lvt
+coefficient) stays well inside the window, but no mismatch run of the
+overrun bench was made.
 
 2.4 Unequal half periods under mismatch
 ---------------------------------------
@@ -119,14 +135,66 @@ osc --corner tt`` with its 30 samples.
 2.5 Temperature drift with the model card's resistor coefficients
 -----------------------------------------------------------------
 
-The frequency follows 1/R, and nothing in the circuit compensates the
-resistor's body coefficient (about -2.5e-3/K from the model card, which
-ngspice drops). With the card's coefficients applied to the simulated
-frequency the drift is 21.6% at tt, 23.4% at ss_cold and 19.3% at ff_hot
-(limit 12%), against 0.17%, 0.20% and 0.37% as simulated. No attempt at the
-limit has been made yet; resistor temperature compensation is the first
-mode the plan puts beyond this cut. The row stays open in
-``signoff/pending``. Run: the sign-off run of CI, bench drift.
+The frequency follows 1/R, and with R all res_xhigh_po the card's body
+coefficient (about -2.5e-3/K, which ngspice drops) moved the frequency by
+21.6% at tt, 23.4% at ss_cold and 19.3% at ff_hot (limit 12%). R is now a
+composite: every part of the trim string is res_xhigh_po in series with
+res_high_po of about the same resistance, whose +0.514e-3/K ngspice keeps.
+The drift bench measures the res_xhigh_po share at the tap of the fixed
+part (0.48 to 0.52) in each run and applies the card's coefficient to that
+share alone. The estimate reads 7.08% at tt, 8.08% at ss_cold and 6.58% at
+ff_hot, against 2.12%, 2.05% and 2.55% as simulated and 21.6%, 23.4% and
+19.4% for R of res_xhigh_po alone. Runs: ``signoff sim signoff/luatic.toml
+drift`` at each corner, on the schematic core before the drawn core was
+taken in; the sign-off run gives the figures on the drawn core.
+
+2.6 res_xhigh_po runs off inside a shorted trim segment
+-------------------------------------------------------
+
+In one of 30 mismatch samples of ``osc`` at tt on the first composite
+string, the middle node of shorted segment 2 jumped to 643 V in one 8 ns
+step. The 58 um res_xhigh_po piece then had about 645 V across it, where
+the model's voltage term makes its resistance negative, and the lower
+string froze at false values. R fell to about a third and the sample ran at
+193 kHz, while vr_v still read 0.498 V because the loop holds TOP, so the
+rows on the voltage across R do not catch this state. The same deck with a
+10 ns step limit stayed clean. A string of res_xhigh_po at w 2.85 with
+30 um units ran that sample clean but moved the operating point of
+``vi_loop`` at ff_hot to TOP = 0.361 V under the sign-off's compatibility
+mode, and was not kept. After R0 was recentred for the drawn core (2.8),
+the 30 samples drew other values and none showed the run-off. Runs: a
+scratch copy of the sample's deck with the string's inner nodes saved;
+``signoff sim signoff/luatic.toml osc --corner tt --samples 30``.
+
+2.7 ARM raised with no request by a solver step
+-----------------------------------------------
+
+In the 30 mismatch samples at tt one sample read 83.4 kHz (sigma over mean
+3.09%, limit 1%). ARM rose for 6.5 us at 214.04 us, at the CMPA edge that
+should have ended phase A, with INIT and OVR low. Saving the hold logic
+showed that in one 7.8 ns step the hold timer's 128 fF ramp fell from
+1.80 V to 0.09 V while ARM, the window output and HOLD rose together: the
+hold loop (ARM powers the window, the window holds HOLD while VTH is out,
+HOLD resets the timer, the reset timer holds ARM) has a second consistent
+state, and a 0.42/0.15 reset switch could move the ramp there within one
+Newton solve. That sample runs at 0.44 V of VTH in operation, 60 mV below
+VREF and outside the window. The timer reset is now two 0.5/20 devices in
+series (about 3 uA), so the ramp needs tens of nanoseconds to fall, and the
+same sample then shows ARM only at power-up and runs at 99.77 kHz. Runs:
+``signoff sim signoff/luatic.toml osc --corner tt --samples 30``; the
+sample's deck run by hand with the hold nodes saved.
+
+2.8 Frequency of the drawn core
+-------------------------------
+
+The drawn core carries about 56 fF of wiring on each ramp (IA and IB,
+against the 20 fF estimate of the schematic), so ``osc`` at tt read
+94.84 kHz at code 25 on the extracted core, outside the 97 kHz to 103 kHz
+of typical_frequency, and the trim search at ss_cold ran out of codes
+(code 0, -2.21%). R0 was scaled from 4.3 MOhm to 4.08 MOhm (the unit
+lengths of both resistor kinds by 0.949), which gave 99.97 kHz at tt.
+Runs: ``signoff sim signoff/luatic.toml osc --corner tt`` and ``trim
+--corner ss_cold`` with the core's layout key set.
 
 3. Benches and measurements
 ===========================
@@ -243,12 +311,92 @@ on a scratch copy of a bench at ss_cold, counting short phases after
   above give three to five; settling 159 us. The run took 21 CPU minutes
   against about 4.
 
-The solver is the likely cause, but a circuit cause is not ruled out.
-startup now runs with the 2 ns limit. The other transient benches keep a
-20 ns step, which the 30-minute sign-off can afford, and osc prints the
-number of short phases in its window (row osc_short_phases), which reads 1
-at ss_cold. Both stay open in ``signoff/pending`` (key short_phase_ss_cold
-and row osc_short_phases).
+A later hunt used a shorter deck: osc at ss_cold with VREF at 0.45 V, where
+the event comes about every 90 us, run as the sign-off runs it (SPARSE,
+"hs a", Gear, 20 ns). In every unexplained change the running one-shot's
+DONE_N was falling through 0.7 V to 1.6 V with EXPIRED still low, and the
+latch changed phase in one step of 1.7 ns to 8 ns with CMPA, CMPB, ARM and
+VDD at their rails at both ends. The latch also switched 20 to 27 times per
+ms in the step in which a comparator output had only begun to rise (0.05 V
+to 0.1 V). A scan of every latch node found no gate input resting near a
+threshold. With a few femtofarads per node the latch resolves in about
+0.1 ns, far inside one step, so the Newton solve of a step that crosses a
+high-gain edge picks its state, and the truncation-error test does not
+reject it. This is inferred: the Newton iterations were not observed. The
+attempts below count after 40 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Kind
+     - Run
+     - Short phases
+     - Unexplained changes
+     - CPU
+   * - first cut
+     - none
+     - 300 us
+     - 2
+     - 2
+     - 56 s
+   * - itl4 = 5
+     - solver
+     - 1 ms
+     - 2
+     - 3
+     - 199 s
+   * - cshunt = 1e-15 (1 fF on every node)
+     - solver
+     - 300 us, 1 ms
+     - 0, 2
+     - 0, 2
+     - 58 s, 175 s
+   * - 2 ns step limit
+     - solver
+     - 300 us
+     - 0
+     - 0
+     - 336 s
+   * - snap PMOS of the one-shot gated by RUNNING
+     - circuit
+     - 300 us
+     - 1
+     - 3
+     - 59 s
+   * - two inverters between QA/QB and the one-shots' HOLD
+     - circuit
+     - 300 us, 1 ms
+     - 0, 2
+     - 0, 2
+     - 62 s, 206 s
+   * - keeper on DONE_N
+     - circuit
+     - 1 ms
+     - 1
+     - 1
+     - 199 s
+   * - 50 fF MIM on LA and LB
+     - circuit
+     - 1 ms
+     - 0
+     - 0
+     - 278 s
+
+The 50 fF load on each latch node is kept. At ff_hot with VREF at 0.45 V
+over 1 ms the first cut had one unexplained change and the loaded latch
+none, which proves little there. The load is not a full cure: the supply
+bench at tt gave 1.04 us phases at 578.7 us and 648.6 us at 27 C, the
+second inside the 1.98 V window (0.981% against a limit of 1%, met only by
+luck). 200 fF on each node removed them in that run (0.181%), but startup
+at a 20 ns step then had not finished after 22 CPU minutes at tt and
+ss_cold, about the cost of the 2 ns limit, and was not kept. startup keeps
+its 2 ns limit. A latch that regenerates slowly through current-starved
+gates, which keeps its state out of one solver step without the
+capacitance, is the next attempt. The rows of unexplained changes stand in
+every transient bench, and what they read at each corner is in
+``signoff/pending``. Runs: scratch copies of ``osc`` and ``supply`` at
+ss_cold, ff_hot and tt with the latch and one-shot nodes saved.
 
 3.9 EA loop operating point on the macro's bias at ff_hot
 ---------------------------------------------------------
