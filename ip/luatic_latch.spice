@@ -102,20 +102,15 @@ XPO Y SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 * while HOLD is high. The copy current is steered to VSS whenever it is not
 * charging, so the copies stay in saturation and never kick the IBIAS line.
 * Past the threshold RAMP is pulled to VDD, which leaves the detector idle.
-.subckt luatic_latch_timer HOLD FEED RAMP EXPIRED RUNNING VDD VSS
+.subckt luatic_latch_timer HOLD FEED RAMP EXPIRED RUNNING VDD VSS wreset=0.42 lreset=0.15
 XCG HOLD EXPIRED CHARGE VDD VSS luatic_latch_nor2
 XDG CHARGE DUMP VDD VSS luatic_latch_inv
 * steering switches, nfet L 0.15 leaks 44 pA/um (ff)
 XSC RAMP CHARGE FEED VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSD VSS  DUMP   FEED VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reset
-* Two 0.5/20 in series sink about 3 uA, so RAMP needs tens of ns to fall.
-* With a short reset the ARM hold loop (ARM, window, HOLD, RAMP, ARM) had a
-* second solution that a 8 ns solver step reached in one Newton solve at a
-* comparator edge, and ARM rose with no request (osc, tt, one of 30 samples).
-XRS1 RAMP HOLD  RS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145  as=0.145  pd=1.58 ps=1.58
-XRS2 RS   HOLD  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5  l=20   ad=0.145  as=0.145  pd=1.58 ps=1.58
+* reset, sized by the instance
+XRS RAMP HOLD   VSS  VSS sky130_fd_pr__nfet_01v8 w={wreset} l={lreset} ad={0.29*wreset} as={0.29*wreset} pd={2*wreset+0.58} ps={2*wreset+0.58}
 
 * threshold near the nfet VGS at 1.5 uA/sq, 0.68 V (tt)
 XND DONE_N RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -218,7 +213,13 @@ XWIN VTH VREF IBIAS ARM ARM_N OUTSIDE VDD VSS luatic_latch_window
 XWON INIT_SEEN HOLD_DONE   WINDOW_ON   VDD VSS luatic_latch_nor2
 XHA  WINDOW_ON OUTSIDE     REQ HOLD_N  VDD VSS luatic_latch_aoi21
 XHI  HOLD_N    HOLD                    VDD VSS luatic_latch_inv
-XHT HOLD HOLD_FEED HOLD_RAMP HOLD_DONE HOLD_PENDING VDD VSS luatic_latch_timer
+* The hold timer resets through one 0.5/20 (about 6 uA), so its ramp needs
+* tens of ns to fall. With the 0.42/0.15 reset of the one-shots the hold
+* loop (ARM powers the window, the window holds HOLD while VTH is out, HOLD
+* resets the timer, the reset timer holds ARM) had a second solution that an
+* 8 ns solver step reached in one Newton solve at a comparator edge, and ARM
+* rose with no request (osc at tt, one of 30 mismatch samples).
+XHT HOLD HOLD_FEED HOLD_RAMP HOLD_DONE HOLD_PENDING VDD VSS luatic_latch_timer wreset=0.5 lreset=20
 
 * arm
 XAND REQ_QUIET HOLD_DONE ARM_SET VDD VSS luatic_latch_nand2
