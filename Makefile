@@ -80,7 +80,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, the drawn core first; each log records
-# its wall time and the CPU of each bench run
+# its wall time
 CONFIGS := signoff/core.toml signoff/luatic.toml
 
 signoff: venv

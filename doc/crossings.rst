@@ -51,8 +51,12 @@ latch and the whole loop, vi_loop and vi_start for luatic_vi, and ea_loop
 for the amplifier in luatic_core. The trim search ran where passives cross
 transistors, and osc ran at code 0 at ff_hot, the shortest half period.
 Every figure is from the extracted core with luatic_vi and luatic_latch as
-schematics, made by one ``make crossings`` run on the circuits of the
-sign-off run named in the README.
+schematics, on the circuits of the sign-off run named in the README. The
+osc and trim figures come from ``signoff sim bench/crossings.toml osc`` and
+``trim`` at those corners, and the code-0 figure from ``signoff sim
+signoff/luatic.toml osc --corner ff_hot --at code=0``, rerun after the last
+change to the latch. vi_loop, vi_start and ea_loop, which hold no latch,
+come from the ``make crossings`` run made just before that change.
 
 .. list-table::
    :header-rows: 1
@@ -64,47 +68,41 @@ sign-off run named in the README.
      - vi_loop margin
      - vi_start settling
    * - slow_cold
-     - 102.94 kHz, duty 50.14%, no unexplained change
-     - 0.456
+     - 102.86 kHz, duty 50.15%, no unexplained change
+     - 0.195
      - no operating point (see below); 68.5 deg by hand
      - 71.7 deg
      - 15.8 us
    * - fast_hot_low
-     - 127.38 kHz, duty 50.21%, no unexplained change
-     - 0.254
+     - 127.29 kHz, duty 50.18%, no unexplained change
+     - 0.138
      - 65.5 deg
      - 70.8 deg
      - 36.5 us
    * - slow_rc_low
-     - 136.68 kHz, duty 50.21%, no unexplained change
-     - 0.471
+     - 136.59 kHz, duty 50.24%, no unexplained change
+     - 0.193
      - 68.2 deg
      - 70.0 deg
      - 17.2 us
    * - fast_rc_high
-     - 74.82 kHz, duty 50.38%, no unexplained change
-     - 0.273
+     - 74.92 kHz, duty 50.40%, no unexplained change
+     - 0.171
      - resistor model overflow in the operating point
      - 73.1 deg
      - 31.4 us
 
-The trim search found code 60 at slow_rc_low (+0.07%) and code 1 at
+The trim search found code 60 at slow_rc_low (-0.01%) and code 1 at
 fast_rc_high (+0.59%), inside the range at both crossings but within four
-codes of its ends. At ff_hot and code 0 the oscillator ran at 170.11 kHz
-with a duty cycle of 50.44%, no unexplained latch change, and a transfer
-pulse of 0.87 us, 0.298 of the half period.
+codes of its ends. At ff_hot and code 0 the oscillator ran at 170.03 kHz
+with a duty cycle of 50.53%, no unexplained latch change, and a transfer
+pulse of 0.50 us, 0.171 of the half period, against the plan's third.
 
 3. Misses
 =========
 
-The runs found three cases, listed in ``signoff/pending``:
+The runs found two cases, listed in ``signoff/pending``:
 
-- The transfer pulse takes 0.456 (slow_cold) and 0.471 (slow_rc_low) of the
-  half period, against the plan's third. The pulse is a bias copy charging
-  30 fF to an NMOS threshold, and that threshold rises at ss and -40 C while
-  the ramp does not. The oscillator still runs at the right frequency with
-  its duty cycle in the stretch band, because the sample switch is back on
-  the ramp capacitor long before the next ramp starts.
 - ea_loop found no valid operating point at slow_cold (a loop gain of 1e-5
   in the hold case) and met a resistor-model overflow at fast_rc_high, so
   its post script refused both runs. The start that the bench gives Newton
@@ -113,5 +111,10 @@ The runs found three cases, listed in ``signoff/pending``:
   and a summing node 0.03 mV from VREF. This is a fault of the bench, not
   of the amplifier, which core_loop covers on its own bias.
 - vi_start settles in 36.5 us at fast_hot_low, within the 40 us of
-  bias_startup but with less margin than at the locked corners (23 us to
-  24 us).
+  bias_startup but with less margin than at the locked corners (17 us to
+  25 us).
+
+An earlier run, with the reset of the transfer one-shots slowed by mistake
+(design failures, section 2.7), gave transfer pulses of 0.456 and 0.471 of
+the half period at slow_cold and slow_rc_low. The runs above were made
+after that change was taken back.

@@ -198,9 +198,10 @@ that covers each.
      - Found as far as runs can show it: the Newton solve of a step that
        crosses a high-gain edge settles the fast latch in either state, with
        every input of the latch at its rail (design failures, section 3.8).
-       50 fF on each latch node and a slow timer reset (section 2.7) are
-       built; they cure the ss_cold case but not every supply step at tt,
-       so startup keeps a 2 ns step limit and the case stays open.
+       50 fF on each latch node and a slow reset of the ARM hold timer
+       (section 2.7) are built. startup now runs at the 20 ns step of the
+       other benches. The load does not cure every supply step at tt, so
+       the case stays open.
      - Every transient bench counts, over its whole run after the supply
        settles, the latch changes that no comparator edge or ARM explains:
        rows osc_, supply_, drift_, startup_, overrun_ and

@@ -113,10 +113,18 @@ VREF. Attempts, each with ``signoff sim overrun`` at the corners named:
   ss_cold read 1.16%, with 10 us 0.82% to 0.94%, and with 7.5 us 0.41% at
   tt, 0.41% at ss_cold and 0.25% at ff_hot. Kept, at 7.5 us.
 
-Row overrun_recovery is met at every corner on the schematic core. The
-window pair's offset (about 13 mV sigma, estimated from the kit's lvt
-coefficient) stays well inside the window, but no mismatch run of the
-overrun bench was made.
+Row overrun_recovery was met at every corner on the schematic core. On the
+drawn core it misses again: 1.72% at tt, 4.21% at ss_cold and 0.55% at
+ff_hot (``make signoff``). ARM now returns VTH to VREF, but the extracted
+comparators are slower, and in operation VTH works 64 mV below VREF at tt
+and 66 mV at ss_cold, where the loop takes out their delay. After the
+release the loop walks VTH back over about ten half periods, inside the
+measured window. The window pair's offset (about 13 mV sigma, estimated
+from the kit's lvt coefficient) stays inside the window, but no mismatch
+run of the overrun bench was made. A hold that keeps the integrator's
+charge after an overrun, so that VTH returns near its working point, or a
+comparator with less delay, is the next step. The row stays open in
+``signoff/pending``.
 
 2.4 Unequal half periods under mismatch
 ---------------------------------------
@@ -178,9 +186,12 @@ hold loop (ARM powers the window, the window holds HOLD while VTH is out,
 HOLD resets the timer, the reset timer holds ARM) has a second consistent
 state, and a 0.42/0.15 reset switch could move the ramp there within one
 Newton solve. That sample runs at 0.44 V of VTH in operation, 60 mV below
-VREF and outside the window. The timer reset is now two 0.5/20 devices in
-series (about 3 uA), so the ramp needs tens of nanoseconds to fall, and the
-same sample then shows ARM only at power-up and runs at 99.77 kHz. Runs:
+VREF and outside the window. The hold timer now resets through one 0.5/20
+device (about 6 uA), so its ramp needs tens of nanoseconds to fall, and
+the same sample then shows ARM only at power-up and runs at 99.75 kHz. A
+first version slowed the reset of the transfer one-shots as well, which
+doubled the transfer pulse (0.89 us to 1.83 us at tt), so their reset
+stays at 0.42/0.15. Runs:
 ``signoff sim signoff/luatic.toml osc --corner tt --samples 30``; the
 sample's deck run by hand with the hold nodes saved.
 
@@ -390,8 +401,11 @@ bench at tt gave 1.04 us phases at 578.7 us and 648.6 us at 27 C, the
 second inside the 1.98 V window (0.981% against a limit of 1%, met only by
 luck). 200 fF on each node removed them in that run (0.181%), but startup
 at a 20 ns step then had not finished after 22 CPU minutes at tt and
-ss_cold, about the cost of the 2 ns limit, and was not kept. startup keeps
-its 2 ns limit. A latch that regenerates slowly through current-starved
+ss_cold, about the cost of the 2 ns limit, and was not kept. With the
+50 fF load, startup at a 20 ns step showed no short phase at tt, ss_cold or
+ff_hot on the schematic core (first edges 22.4 us, 29.3 us and 21.8 us), so
+it now runs at 20 ns like the other benches, and its row of unexplained
+changes guards it. A latch that regenerates slowly through current-starved
 gates, which keeps its state out of one solver step without the
 capacitance, is the next attempt. The rows of unexplained changes stand in
 every transient bench, and what they read at each corner is in
