@@ -436,3 +436,32 @@ changes where there was one: CMPB peaked at 0.97 V to 1.01 V against a
 output reaches the rail. A cause now counts from a quarter of the supply,
 and a test with pulses cut off at 0.6 V guards it. Run: ``signoff sim
 signoff/luatic.toml osc --corner ff_hot --at code=0``.
+
+3.11 Drawing the core
+---------------------
+
+The first layout of luatic_core failed DRC on contacts too close at the
+ends of the tap strips, on 0.075 um of local-interconnect enclosure on
+1 um wide devices and on off-grid contacts of the 0.875 um device. The
+contact count and the strip ends were mended and every edge is snapped to
+the 5 nm grid. LVS then refused the schematic's wire-estimate capacitors,
+which left ``ip/luatic_core.spice`` because the extraction replaces them.
+
+On the first extraction the EA margin at ff_hot fell to 56.2 deg, with
+24.7 fF of wiring on STAGE1. Taking the parasitics out of a copy of the
+extracted netlist one net at a time showed STAGE1 as the cause (64.3 deg
+without it, 60.2 deg with half of it; VTHO, VTH, SUM and CASB made no
+difference). The output device was moved beside the common-gate device,
+the rows of the input quad were swapped and CD was drawn beside the STAGE1
+trunk, which brought STAGE1 to 5.3 fF.
+
+The ramps first carried 140 fF (IA) and 122 fF (IB) of wiring, unequal
+because IA had two lines into the capacitor array and IB one, and large
+metal 4 pads over the MIM plates added to it. Both ramps now have two
+lines of equal length, the pads are two vias at one edge and the VSS plate
+under the lines is slotted: 56.1 fF on IA and 53.6 fF on IB. Neighbouring
+trunks coupled IA to CMPA by 7.5 fF and SUM to a comparator's second stage
+by 6.2 fF; after the trunks were reordered every coupling to a switching
+node is 1.4 fF or less. Runs: ``signoff run signoff/core.toml --only
+drawn``, ``signoff extract signoff/core.toml luatic_core`` and ``signoff
+sim signoff/core.toml core_loop`` at each corner.

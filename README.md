@@ -110,13 +110,14 @@ Rows of the project's own in `signoff/luatic.toml`, from the same run:
 | overrun_forcing_a/b, overrun_caught_a/b | 1 V | 1.62 V and above | ss_cold | met |
 | overrun_recovery | 1% | 4.21% | ss_cold | **unmet**, pending (1.72% tt, 0.55% ff_hot) |
 
-The luatic run ended in SIGNOFF OPEN with these pending rows only once
-`signoff/pending` was brought up to date from it: overrun_recovery and the
-rows of the parts not built yet. The list also holds two misses with no row
-(a short-phase case at tt on the schematic core, and the EA loop bench's
-operating point at two crossing corners). The crossing runs are recorded in
-`doc/crossings.rst`, and each design failure with its cause, fix and run in
-`doc/failures.rst`.
+The luatic run failed on overrun_recovery, on the rows of the parts not
+built yet, and on two rows of `signoff/pending` that it showed met
+(temperature_drift and osc_short_phases), which were then taken off the
+list. The list now holds overrun_recovery, the rows and parts not built
+yet, and two misses with no row: a short-phase case at tt on the schematic
+core, and the EA loop bench's operating point at two crossing corners. The
+crossing runs are recorded in Luatic crossing runs, and each design failure
+with its cause, fix and run in Luatic design failures.
 
 ## 3. Use
 
