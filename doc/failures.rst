@@ -405,7 +405,11 @@ ss_cold, about the cost of the 2 ns limit, and was not kept. With the
 50 fF load, startup at a 20 ns step showed no short phase at tt, ss_cold or
 ff_hot on the schematic core (first edges 22.4 us, 29.3 us and 21.8 us), so
 it now runs at 20 ns like the other benches, and its row of unexplained
-changes guards it. A latch that regenerates slowly through current-starved
+changes guards it. In the sign-off run on the drawn core every nominal run
+of every transient bench had no unexplained change, but 2 of the 30
+mismatch samples of osc at tt had them (one in sample 9, three in sample
+28), each a return to phase A about 0.9 us after a fall, at the end of the
+transfer pulse, so the cause is still there. A latch that regenerates slowly through current-starved
 gates, which keeps its state out of one solver step without the
 capacitance, is the next attempt. The rows of unexplained changes stand in
 every transient bench, and what they read at each corner is in

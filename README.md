@@ -103,7 +103,7 @@ Rows of the project's own in `signoff/luatic.toml`, from the same run:
 | Row | Limit | Figure (worst) | At | Status |
 |-----|-------|----------------|----|--------|
 | *_resistor_voltage (nine benches) | 0.4 V to 0.6 V | 0.4995 V to 0.4999 V | all | met |
-| *_unexplained_changes (osc, supply, trim, drift, startup, slow_ramp, overrun) | 0 | 0 | all | met |
+| *_unexplained_changes (osc, supply, trim, drift, startup, slow_ramp, overrun) | 0 | 0 | all nominal runs | met; 2 of the 30 mismatch samples of osc had 1 and 3, which no row judges (listed in `signoff/pending`) |
 | osc_short_phases | 0 | 0 | all | met |
 | ea_loop_summing_node | ±10 mV | -0.091 mV | ff_hot | met |
 | slow_ramp_settling | 1000 us | 31.8 us from the end of a 1 ms ramp | tt | met (31.4 ss_cold, 17.8 ff_hot) |
@@ -114,8 +114,9 @@ The luatic run failed on overrun_recovery, on the rows of the parts not
 built yet, and on two rows of `signoff/pending` that it showed met
 (temperature_drift and osc_short_phases), which were then taken off the
 list. The list now holds overrun_recovery, the rows and parts not built
-yet, and two misses with no row: a short-phase case at tt on the schematic
-core, and the EA loop bench's operating point at two crossing corners. The
+yet, and two misses with no row: short phases left in 2 of the 30
+mismatch samples and in a supply run on the schematic core, and the EA loop
+bench's operating point at two crossing corners. The
 crossing runs are recorded in Luatic crossing runs, and each design failure
 with its cause, fix and run in Luatic design failures.
 
