@@ -200,8 +200,9 @@ that covers each.
        every input of the latch at its rail (design failures, section 3.8).
        50 fF on each latch node and a slow reset of the ARM hold timer
        (section 2.7) are built. startup now runs at the 20 ns step of the
-       other benches. The load does not cure every supply step at tt, so
-       the case stays open.
+       other benches. Every nominal run of the sign-off is clean, but 2 of
+       the 30 mismatch samples at tt and one supply run on the schematic
+       core still show the case, so it stays open.
      - Every transient bench counts, over its whole run after the supply
        settles, the latch changes that no comparator edge or ARM explains:
        rows osc_, supply_, drift_, startup_, overrun_ and
