@@ -204,6 +204,9 @@ run's CPU time.
 | vi_start  | 3    | 4 s, 4 s, 4 s                               | fast and slow supply ramps |
 
 The luatic configuration took 1432 s of wall time and the core's 7 s, as
-`build/signoff-run-*.log` records. The runs start in the order of the
+`build/signoff-run-*.log` records. `.ci/run` on a fresh clone of commit
+efa305d with an empty HOME (the same circuits, benches and configurations)
+ended in SIGNOFF PASS for the core in 6 s and SIGNOFF OPEN for luatic in
+1508 s, with only the rows of `signoff/pending` failing, and exited 0. The runs start in the order of the
 locked rows, so startup and slow_ramp begin about 13 minutes in and end the
 run. The model, logic and flow benches of the plan do not exist yet.
