@@ -154,6 +154,13 @@ def duty_cycle(time, clock, threshold, start=0.0):
     return high / (rises[-1] - rises[0])
 
 
+def phase_lengths(time, clock, threshold, start=0.0):
+    """Times between successive clock crossings of threshold after start."""
+    edges = np.sort(np.concatenate([crossings(time, clock, threshold, 1),
+                                    crossings(time, clock, threshold, -1)]))
+    return np.diff(edges[edges >= start])
+
+
 def short_phases(time, clock, threshold, start=0.0, share=0.6):
     """Clock phases after start shorter than share of the median phase of their level.
 
@@ -161,12 +168,9 @@ def short_phases(time, clock, threshold, start=0.0, share=0.6):
     phases are held against the median high phase and low phases against the
     median low phase. A clock that flips and flips back shows as short phases.
     """
-    edges = np.sort(np.concatenate([crossings(time, clock, threshold, 1),
-                                    crossings(time, clock, threshold, -1)]))
-    edges = edges[edges >= start]
-    if len(edges) < 5:
+    phases = phase_lengths(time, clock, threshold, start)
+    if len(phases) < 4:
         raise MeasureError("fewer than five clock edges in the window")
-    phases = np.diff(edges)
     short = 0
     for level in (phases[0::2], phases[1::2]):
         short += int(np.count_nonzero(level < share * np.median(level)))

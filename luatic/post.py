@@ -103,8 +103,7 @@ def osc(folder):
     # transfer pulse against the shortest half period of the window
     time, (transfer,) = measure.load_record(folder / "transfer.txt", 1)
     width = float(np.max(measure.high_widths(time, transfer, threshold, MEASURE_FROM)))
-    halves = np.diff(np.sort(np.concatenate([measure.crossings(time, clock, threshold, 1),
-                                             measure.crossings(time, clock, threshold, -1)])))
+    halves = measure.phase_lengths(time, clock, threshold)
     show("transfer_us", width * 1e6, 4)
     show("transfer_share", width / float(np.min(halves[-10:])), 4)
     latch_changes(folder)
