@@ -27,9 +27,11 @@ export SLOW_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # repair
-# Hold is repaired to 0.1 ns beyond zero at both corners, to leave room for
-# the difference between the flow's estimate and the final extraction.
-export HOLD_SLACK_MARGIN = 0.1
+# Hold is repaired to 0.3 ns beyond zero at both corners, to leave room for
+# the difference between the flow's estimate and the final extraction. The
+# delay buffers this puts between synchroniser stages take well under 1 ns
+# of their settling time, out of a 7 us clock period.
+export HOLD_SLACK_MARGIN = 0.3
 export TNS_END_PERCENT   = 100
 
 # floorplan
