@@ -12,7 +12,7 @@ BENCH  ?= osc
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all venv tables plots layout layout-plot sim osc crossings test signoff pending check clean
+.PHONY: all venv tables plots layout layout-plot datasheet-plots flow sim osc crossings test signoff pending check clean
 
 all: tables
 
@@ -47,6 +47,20 @@ build/layout/luatic_core.gds: layout/luatic_core.py | $(VENV)/installed
 # picture of the drawn core for the docs; KLayout's module lives in PYTHON_EXE
 layout-plot: build/layout/luatic_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/plots/luatic_core.png
+
+# datasheet curves
+# The model's curves and the start-up waveform are read from the run folders
+# of the last `make signoff`, so the plots carry that run's figures.
+DATASHEET_CORNERS := tt ss_cold ff_hot
+RUNS := build/signoff/luatic/spec
+
+datasheet-plots: venv
+	$(PYTHON) -m luatic.plots --model $(foreach corner,$(DATASHEET_CORNERS),$(RUNS)/model/$(corner)) \
+	  --startup $(RUNS)/startup/tt --out doc/plots
+
+# test logic through the stock OpenROAD flow, by hand
+flow: venv
+	$(PYTHON) flow/run.py
 
 # one bench at one corner
 # mismatch samples are left out unless SAMPLES is given
