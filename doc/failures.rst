@@ -469,3 +469,34 @@ by 6.2 fF; after the trunks were reordered every coupling to a switching
 node is 1.4 fF or less. Runs: ``signoff run signoff/core.toml --only
 drawn``, ``signoff extract signoff/core.toml luatic_core`` and ``signoff
 sim signoff/core.toml core_loop`` at each corner.
+
+4. Model
+========
+
+4.1 Model frequency off the transistors by 5%
+---------------------------------------------
+
+The first model run at tt gave 105.24 kHz against 99.987 kHz for the
+transistors (model_agreement, limit ±2%). Its integrator deck released ARM
+at 30 us, while the EA follower was still swinging between 0 V and 1.1 V,
+so the threshold ran off to 0.88 V and the sampled integrator's balance
+point and step (0.096 against 0.273 from the netlist's capacitors) were
+read from a loop that had not settled. ARM now releases at 100 us, after
+VTH has stayed at VREF for some 50 us at every corner.
+
+Three further attempts were made at reading the per-cycle change of VTH.
+Taken from the sample to 4.5 us later and corrected for the drift read
+early in the ramp, the model was 2.1% low at tt and 2.4% low at ss_cold,
+because the ramp couples into SUM through 1.9 fF of wiring between CS_A
+and SUM and the correction took that coupling for drift. Taken over a whole
+10 us cycle, the coupling drops out (the reset undoes it), and the model
+was within 1.0% at tt and 0.2% at ff_hot but 4.5% high at ss_cold, where
+the EA had not finished settling from a 0.57 V sample 9.8 us after the
+ramp began. With 20 us cycles the step reads 0.258 to 0.260 at the three
+corners (0.272 to 0.274 from the netlist with the EA gain), the balance
+lies within 2 mV of VREF, and the model agrees within 0.50% (tt +0.50%,
+ss_cold +0.43%, ff_hot -0.02%). The largest single term is the pedestal of
+-11 mV to -15 mV on the held peak, mostly the coupling of the ramp node
+into CS (2.3 fF) as RST pulls the ramp to 0 V; without it the model would
+be some 2.6% fast. Runs: ``signoff sim signoff/luatic.toml model`` at each
+corner, its block decks rerun by hand in the same run folders.
