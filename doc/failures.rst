@@ -481,8 +481,8 @@ transistors (model_agreement, limit ±2%). Its integrator deck released ARM
 at 30 us, while the EA follower was still swinging between 0 V and 1.1 V,
 so the threshold ran off to 0.88 V and the sampled integrator's balance
 point and step (0.096 against 0.273 from the netlist's capacitors) were
-read from a loop that had not settled. ARM now releases at 100 us, after
-VTH has stayed at VREF for some 50 us at every corner.
+read from a loop that had not settled. ARM now releases at 100 us. VTH had
+settled at VREF by 40 us at tt and by 65 us at ss_cold.
 
 Three further attempts were made at reading the per-cycle change of VTH.
 Taken from the sample to 4.5 us later and corrected for the drift read
