@@ -12,7 +12,7 @@ BENCH  ?= osc
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: all venv tables plots layout layout-plot datasheet-plots flow sim osc crossings test signoff pending check clean
+.PHONY: all venv tables plots layout layout-plot datasheet-plots flow jitter sim osc crossings test signoff pending check clean
 
 all: tables
 
@@ -61,6 +61,17 @@ datasheet-plots: venv
 # test logic through the stock OpenROAD flow, by hand
 flow: venv
 	$(PYTHON) flow/run.py
+
+# jitter estimate from .noise at each locked corner, outside CI
+jitter: venv layout
+	mkdir -p build/jitter
+	status=0; \
+	for corner in $(DATASHEET_CORNERS); do \
+	  signoff sim bench/jitter.toml jitter --corner $$corner --samples 0 \
+	    --out build/jitter/$$corner | tee build/jitter/$$corner.log || status=1; \
+	done; \
+	$(PYTHON) -m luatic.jitter plot build/jitter/tt/spec/jitter/tt build/jitter/current_tt.png || status=1; \
+	exit $$status
 
 # one bench at one corner
 # mismatch samples are left out unless SAMPLES is given
