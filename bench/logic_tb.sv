@@ -67,7 +67,8 @@ module logic_tb;
   // asked. The count is decoded from SOUT alone, one sample at each falling
   // edge, and each start bit must come at its edge in the timing table.
 
-  task automatic session(input int code, input real gate_hz, input int frames);
+  task automatic session(input int code, input real gate_hz, input int frames,
+                         input bit saturates = 1'b0);
     int      rise;
     int      frame;
     int      bits;
@@ -143,7 +144,7 @@ module logic_tb;
             if (target > SATURATED)
               wrong = value != SATURATED;
             else
-              wrong = value > target + 1.0 || value < target - 1.0;
+              wrong = saturates || value > target + 1.0 || value < target - 1.0;
             misses += wrong;
             verdict = wrong ? ", miss" : "";
             if (target > SATURATED)
@@ -167,8 +168,9 @@ module logic_tb;
   // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
-  // A GATE of 100 Hz at code 0 is below the tester's 200 Hz, to reach the
-  // saturated count within a short run.
+  // The last session runs GATE at 66 Hz, below the tester's 200 Hz, so that
+  // the slowest code overflows the count (about 1.1e6 CLK periods) within a
+  // short run. It is a miss unless the expected count is past saturation.
 
   initial begin
     reads = 0;
@@ -179,11 +181,11 @@ module logic_tb;
     rst_n = 1'b0;
     #20e3 rst_n = 1'b1;
 
-    session(25, 200.0, 1);
+    session(63, 200.0, 1);
     session(10, 0.0, 2);
     session(40, 0.0, 1);
-    session(63, 200.0, 1);
-    session(0, 100.0, 1);
+    session(25, 1000.0, 1);
+    session(63, 66.0, 1, 1'b1);
 
     $display("reads = %0d", reads);
     $display("count_misses = %0d", misses);
