@@ -67,7 +67,7 @@ module reset_tb;
   // ---------------------------------------------------------------------------
   // Unknown count
   // ---------------------------------------------------------------------------
-  // After every edge of either clock, each register and SOUT that holds an
+  // After every edge of CLK, GATE and TEST, each register and SOUT that holds an
   // x or z bit counts once.
 
   function automatic int unknown_signals();
@@ -81,7 +81,7 @@ module reset_tb;
          + int'($isunknown(dut.count));
   endfunction
 
-  always @(clk or gate)
+  always @(clk or gate or test)
     if (checking) begin
       #1;
       samples++;
