@@ -28,10 +28,10 @@ module luatic_test (
   //
   // One measurement takes 1025 GATE periods and repeats while TEST is high.
 
-  localparam int BITS    = 20;
-  localparam int WINDOW  = 1000;
-  localparam int LOAD    = WINDOW + 4;
-  localparam int MEASURE = LOAD + BITS + 1;
+  localparam int          BITS   = 20;
+  localparam logic [10:0] WINDOW = 11'd1000;
+  localparam logic [10:0] LOAD   = WINDOW + 11'd4;
+  localparam logic [10:0] LAST   = LOAD + 11'(BITS);
 
   logic             clear_n;
   logic [1:0]       gate_release;
@@ -69,7 +69,7 @@ module luatic_test (
       window <= 1'b0;
       shift  <= '0;
     end else begin
-      step   <= (step == MEASURE - 1) ? '0 : step + 1'b1;
+      step   <= (step == LAST) ? '0 : step + 1'b1;
       window <= step < WINDOW;
       if (step == LOAD)
         shift <= {1'b1, count};
