@@ -2,8 +2,9 @@
 * luatic.spice  Luatic 100 kHz relaxation oscillator, top level
 * ----------------------------------------------------------------------------
 * Hand-written. The leaf cells come from their own files, which a bench
-* includes beside this one. TEST, GATE, RST_N and SOUT join the port list
-* with the test logic.
+* includes beside this one. The test logic (TEST, GATE, RST_N, SOUT) is a
+* synthesised block of its own and is not part of this netlist. The macro's
+* SystemVerilog view joins the two.
 
 .subckt luatic VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CLK
 
