@@ -30,11 +30,13 @@ rtrim5  trims5  trim5   1k
 * ----------------------------------------------------------------------------
 x1      vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 ia ib ibias init luatic_vi
 
-* ramp copy A read into 0.25 V
+* ramp copies read into 0.25 V
 vsense  ia      sa      0
 vsa     sa      0       0.25
 cia     ia      0       1p
-vib     ib      0       0.25
+vsenseb ib      sb      0
+vsb     sb      0       0.25
+cib     ib      0       1p
 
 * bias copies of the other blocks and line wire estimate
 cbias   ibias   0       1.3p
@@ -52,6 +54,9 @@ let vfinal = v(vdd)[length(time)-1]
 let vsettled = 0.99*vfinal
 meas tran tsupply when v(vdd)=$&vsettled cross=1
 meas tran ifinal avg i(vsense) from=90u to=100u
+meas tran ifinalb avg i(vsenseb) from=90u to=100u
+let mismatch = 100*(ifinalb/ifinal - 1)
+echo "copy_mismatch_pct = $&mismatch"
 let band = abs(i(vsense)-ifinal) - 0.01*ifinal
 meas tran tleave when band=0 cross=last
 let settle = (tleave - tsupply)*1e6

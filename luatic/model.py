@@ -240,19 +240,24 @@ def drive(name, points, vdd):
             f"r{name} {name}s {name} 1k\n")
 
 
+def core_bench(header, netlist, title, current_a, current_b):
+    """Core on the V-I converter's bias, its ramps fed by bench currents."""
+    return (head(header, netlist, title) + RAMP_SUPPLY + SOURCES.format(ref="pwl(0 0 10u 0.5)")
+            + BIAS + core_lines("vth") + f"""
+* ramp currents of the copies, measured at mid-ramp
+iia     0       ia      {current_a:.6g}
+iib     0       ib      {current_b:.6g}
+""")
+
+
 def ramp_deck(header, netlist, vdd, current_a, current_b, vth):
     stop = RAMP_B_START + 8.0
-    text = head(header, netlist, "ramp nodes charged by their copies' current")
-    text += RAMP_SUPPLY + SOURCES.format(ref="pwl(0 0 10u 0.5)") + BIAS + core_lines("vth")
+    text = core_bench(header, netlist, "ramp nodes charged by their copies' current", current_a, current_b)
     text += f"""
 * threshold held at its working level, EA output on its own
 vths    vths    0       {vth}
 rvth    vths    vth     10k
 cvtho   vtho    0       0.1p
-
-* ramp currents of the copies, measured at mid-ramp
-iia     0       ia      {current_a:.6g}
-iib     0       ib      {current_b:.6g}
 
 """
     text += drive("arm", [(0, True), (30.0, False)], vdd)
@@ -280,15 +285,10 @@ iib     0       ib      {current_b:.6g}
 
 def integrator_deck(header, netlist, vdd, current_a, current_b, open_times):
     stop = INTEGRATOR_STARTS[-1] + INTEGRATOR_CYCLE
-    text = head(header, netlist, "sample and transfer of the sampled integrator")
-    text += RAMP_SUPPLY + SOURCES.format(ref="pwl(0 0 10u 0.5)") + BIAS + core_lines("vth")
-    text += f"""
+    text = core_bench(header, netlist, "sample and transfer of the sampled integrator", current_a, current_b)
+    text += """
 * loop closed as in the macro
 vjoin   vtho    vth     0
-
-* ramp currents of the copies, measured at mid-ramp
-iia     0       ia      {current_a:.6g}
-iib     0       ib      {current_b:.6g}
 
 """
     rst = {"a": [(0, True)], "b": [(0, True)]}
