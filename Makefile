@@ -49,14 +49,25 @@ layout-plot: build/layout/luatic_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/plots/luatic_core.png
 
 # datasheet curves
-# The model's curves and the start-up waveform are read from the run folders
-# of the last `make signoff`, so the plots carry that run's figures.
+# The model bench at each locked corner and the startup bench at tt, then
+# the plots from their run folders.
 DATASHEET_CORNERS := tt ss_cold ff_hot
-RUNS := build/signoff/luatic/spec
+DATASHEET_RUNS := build/datasheet
 
-datasheet-plots: venv
-	$(PYTHON) -m luatic.plots --model $(foreach corner,$(DATASHEET_CORNERS),$(RUNS)/model/$(corner)) \
-	  --startup $(RUNS)/startup/tt --out doc/plots
+datasheet-plots: venv layout
+	mkdir -p $(DATASHEET_RUNS)
+	status=0; pids=""; \
+	for corner in $(DATASHEET_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(DATASHEET_RUNS)/model_$$corner \
+	    > $(DATASHEET_RUNS)/model_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff sim $(CONFIG) startup --corner tt --samples 0 --out $(DATASHEET_RUNS)/startup \
+	  > $(DATASHEET_RUNS)/startup.log 2>&1 & pids="$$pids $$!"; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(DATASHEET_RUNS)/*.log; exit $$status
+	$(PYTHON) -m luatic.plots \
+	  --model $(foreach corner,$(DATASHEET_CORNERS),$(DATASHEET_RUNS)/model_$(corner)/spec/model/$(corner)) \
+	  --startup $(DATASHEET_RUNS)/startup/spec/startup/tt --out doc/plots
 
 # test logic through the stock OpenROAD flow, by hand
 flow: venv

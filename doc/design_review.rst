@@ -95,7 +95,9 @@ or test that now covers it. Bench names are those of ``signoff/luatic.toml``.
      - A GATE slower than about 170 Hz saturates the 20-bit count.
      - low
      - GATE from 200 Hz; the counter saturates at all ones.
-     - Test logic not built yet (``signoff/pending``, key test_logic).
+     - Logic bench: a read at 200 Hz on the slowest code, and a read at
+       66 Hz on the slowest code that must give all ones (rows logic_reads
+       and logic_count_misses).
 
 2. Second review
 ================
@@ -104,8 +106,8 @@ A second reading of the plan raised the cases below, found by reading and
 not by simulation. The INIT rule of S1 was never built as the plan first
 wrote it: the circuit had ARM closing both reset switches from its first cut,
 and the overrun bench forces the case on that circuit at every corner. S2 was
-checked with the drift bench at every corner. S3 concerns the test logic,
-which is not built yet.
+checked with the drift bench at every corner. S3 was checked with the
+logic bench around the model.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +144,11 @@ which is not built yet.
      - TEST low must clear the window, both counters and the shift register
        asynchronously, with release synchronised in each domain; TRIM
        changes only while TEST is low.
-     - Test logic not built yet; the rule stands in its pending row.
+     - Logic bench: TEST dropped and GATE stopped for 50 ms between reads,
+       with a new code set while TEST is low, and a fresh count expected
+       after TEST rises (rows logic_reads and logic_count_misses). The
+       reset test releases RST_N in the middle of a shift (row
+       logic_reset_unknowns).
 
 3. Review of the revision after the first cut
 =============================================

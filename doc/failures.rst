@@ -470,6 +470,25 @@ node is 1.4 fF or less. Runs: ``signoff run signoff/core.toml --only
 drawn``, ``signoff extract signoff/core.toml luatic_core`` and ``signoff
 sim signoff/core.toml core_loop`` at each corner.
 
+3.12 Sign-off over 30 minutes
+-----------------------------
+
+With the model, logic and flow benches added, ``make signoff`` on commit
+2d9a34d took 1882 s for the luatic configuration (spec 1783 s, faults 98 s),
+over the 30 minutes that the sign-off may take on 8 cores. signoff starts
+the runs in the order of the rows, so startup began 16 minutes in and
+slow_ramp, whose rows are the project's own and come last, 17.5 to 19.5
+minutes in. slow_ramp (2 ms, 569 s to 618 s a run) ended the spec, and the
+planted ramp-copy fault then reran osc at tt (98 s) alone.
+
+startup now ends at 1.2 ms, where its last ten periods still let a
+settling time of up to 1.1 ms be read against the 1 ms limit, and slow_ramp
+ends 250 us after its 1 ms ramp, where a settling time of up to about
+150 us can be read (the runs gave 18 us to 32 us). A later settling leaves
+either measure without a figure, which fails its row. The ramp-copy fault
+is caught by a new row of vi_start, the match of the two ramp copies
+(4 s a run), in place of typical_frequency.
+
 4. Model
 ========
 

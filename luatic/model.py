@@ -604,15 +604,18 @@ def write_curve(path, heading, rows):
 
 
 def curves(folder, program, figures, blocks, temperature, sheet_ohms):
-    """Frequency over code, temperature and supply, card coefficients applied."""
+    """Frequency over code (at 27 C), temperature and supply, card coefficients applied."""
     card = dict(figures, card_tc=1.0, temperature=temperature,
                 tc1=card_tc1(sheet_ohms), tc2=CARD_TC2)
 
-    by_code = [(code, run_model(program, card, code) / 1e3) for code in range(64)]
+    # codes at 27 C, where a part is trimmed
+    points = blocks["temperature"]
+    room = dict(card, temperature=27.0,
+                current_a=points[27][0], current_b=points[27][1], xhigh_share=points[27][2])
+    by_code = [(code, run_model(program, room, code) / 1e3) for code in range(64)]
     write_curve(folder / "curves_code.csv", "code,freq_khz", by_code)
 
     by_temperature = []
-    points = blocks["temperature"]
     for degrees in CURVE_TEMPERATURES:
         at = dict(card, temperature=degrees,
                   current_a=quadratic([(t, p[0]) for t, p in points.items()], degrees),
@@ -631,9 +634,9 @@ def curves(folder, program, figures, blocks, temperature, sheet_ohms):
         by_supply.append((volts, run_model(program, at) / 1e3))
     write_curve(folder / "curves_supply.csv", "vdd_v,freq_khz", by_supply)
 
-    room = {degrees: frequency for degrees, frequency, _ in by_temperature}
-    reference = np.interp(27, CURVE_TEMPERATURES, [room[t] for t in CURVE_TEMPERATURES])
-    show("drift_pct", 100 * max(abs(f / reference - 1) for f in room.values()), 4)
+    estimated = {degrees: frequency for degrees, frequency, _ in by_temperature}
+    reference = np.interp(27, CURVE_TEMPERATURES, [estimated[t] for t in CURVE_TEMPERATURES])
+    show("drift_pct", 100 * max(abs(f / reference - 1) for f in estimated.values()), 4)
     nominal = np.interp(1.8, CURVE_SUPPLIES, [f for _, f in by_supply])
     show("supply_pct", 100 * max(abs(f / nominal - 1) for _, f in by_supply), 4)
     steps = [100 * (by_code[code][1] / by_code[code + 1][1] - 1) for code in range(63)]

@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from luatic import measure  # noqa: E402
 
-SOURCE_MODEL = "real-number model on block figures of the extracted core (make datasheet-plots)"
+SOURCE_MODEL = "real-number model on block runs of the extracted core and the schematics (make datasheet-plots)"
 SOURCE_STARTUP = "transistors, extracted core, tt, 1.8 V, 27 C (make datasheet-plots)"
 
 
@@ -88,7 +88,7 @@ def code(folders, out):
     axis.axhline(100, color="0.5", linewidth=0.6)
     axis.set_xlabel("TRIM code")
     axis.set_ylabel("Frequency (kHz)")
-    axis.set_title("Frequency against trim code", fontsize=9)
+    axis.set_title("Frequency against trim code at 27 C", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     finish(figure, out / "freq_code.png", SOURCE_MODEL)
