@@ -1,0 +1,861 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  Luatic oscillator macro datasheet
+.. ----------------------------------------------------------------------------
+
+===============================================
+Luatic 100 kHz RC oscillator, SKY130, datasheet
+===============================================
+
+1. Design
+=========
+
+Luatic is a 100 kHz always-on RC relaxation oscillator hard macro for the
+power-management domain of a SKY130 chip, built with 1.8 V devices. A V-I
+converter forces the 0.5 V reference VREF across a trimmed resistor R, and
+two mirrored copies of that current charge the timing capacitors CA and CB
+in turn. A PMOS-input comparator on each ramp fires when the ramp reaches
+the threshold VTH, and a NOR latch with non-overlap ends that ramp and
+starts the other. The edge that ends a ramp also opens the switch through
+which the sampling capacitor CS tracked it, so CS holds the ramp's peak.
+A transfer pulse then dumps that charge into a switched-capacitor
+integrator built around a two-stage error amplifier (EA) with indirect
+compensation, whose output is VTH. The loop settles when the held peak
+equals VREF, so comparator delay and offset drop out and each half period
+is C·VREF/I, which makes the period 2·R·C.
+
+The block diagram below shows the signal path.
+
+::
+
+                 VREF              TRIM[5:0]
+                  |                    |
+          +-------v--------------------v--------+
+          | luatic_vi   5T OTA, lvt follower,   |--- IBIAS (PMOS gate line)
+          |             trimmed R, mirror,      |--- INIT (bias not ready)
+          |             start-up leg            |
+          +-------+----------------+------------+
+               IA |             IB |
+          +-------v----------------v-----------------------------+
+          | luatic_core  CA, CS_A, CMP_A       CMP_B, CB, CS_B   |
+          |  reset, sample and transfer switches, overrun detect |
+          |  EA + CINT (SC integrator) --> VTHO    VTH --> CMP   |
+          +-------+----------------+------------------------+----+
+             CMPA |            CMPB|   ^ RST/SMP/XFR, ARM   | OVR
+          +-------v----------------v---+--------------------v----+
+          | luatic_latch  NOR SR latch, non-overlap, transfer     |
+          |               one-shot, ARM hold with VTH window, CLK |---> CLK
+          +-------------------------------------------------------+
+                                                         |
+          CLK, TEST, GATE, RST_N --> luatic_test (SystemVerilog) --> SOUT
+
+R is res_xhigh_po in series with res_high_po of about the same resistance
+in every part of its trim string, so the positive temperature coefficient
+of res_high_po takes out about half of the negative one of res_xhigh_po
+(section 6). At power-up the bias-ready signal INIT raises ARM, which
+closes both reset switches, shorts the integrating capacitor CINT so that
+the EA is a follower with VTH at VREF, and holds the latch in phase A.
+ARM also rises when a ramp climbs past about 1 V without a latch edge
+(overrun), and it is held after its cause clears until VTH has stayed
+within about 60 mV of VREF for 7.5 us.
+
+The production test mode counts oscillator periods over 1000 periods of a
+tester's gate clock and shifts the count out on SOUT (section 5).
+
+2. Pins
+=======
+
+The macro has the pins below. Levels are referred to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V
+   * - VSS
+     - ground
+     -
+   * - VREF
+     - input
+     - 0.5 V reference, gate load only (under 1 pF)
+   * - TRIM[5:0]
+     - input
+     - static trim code, CMOS levels at VDD, reset code 25
+   * - CLK
+     - output
+     - rail-to-rail clock, up to 200 fF of load
+   * - TEST
+     - input
+     - test mode, active high
+   * - GATE
+     - input
+     - tester gate clock, 200 Hz to one tenth of the CLK frequency
+   * - RST_N
+     - input
+     - asynchronous reset of the test logic, active low, from the chip's POR
+   * - SOUT
+     - output
+     - serial count of the test logic, low at rest
+
+The transistor netlist (``ip/luatic.spice``) holds the analog pins. The test
+pins belong to the test logic (``rtl/luatic_test.sv``), which is synthesised
+and routed as a block of its own and joins the oscillator in the macro's
+SystemVerilog view (``model/luatic.sv``).
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions below, and the corners of
+section 4 lie at their ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 V to 1.98 V
+   * - Junction temperature
+     - -40 C to 105 C
+   * - Reference VREF
+     - 0.5 V from the chip's reference (every bench drives it through 10 kOhm)
+   * - CLK load
+     - 200 fF or less
+   * - Supply ramp at power-up
+     - 1 us to 1 ms, VREF ramping beside VDD (run at 1 us and 100 us on the
+       V-I converter, at 10 us and 1 ms on the macro)
+
+4. Characteristics
+==================
+
+The sign-off runs every bench at the three corners below, on transistors.
+The core (comparators, EA, capacitors and switches) is the extracted layout
+in every run, and the V-I converter and the latch are schematics with
+estimated wire loads, so a transistor figure is marked *extracted core*.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 105 C
+     - low
+
+Every row of the specification is listed below with its limit, its figure at
+each corner, its margin at the worst corner and its source. Each figure
+comes from one run of ``make signoff`` on commit 1389042, called the
+sign-off run in the rest of this datasheet. A row that names fewer corners
+is run at those alone. The margin is the distance from the worst figure to
+the nearest limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 13 13 13 12 15
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Margin
+     - Source
+   * - Frequency at code 25, typical
+     - 97 to 103 kHz
+     - 99.987 kHz
+     -
+     -
+     - 2.99 kHz
+     - extracted core
+   * - Frequency at code 25, every corner
+     - 70 to 140 kHz
+     - 99.987 kHz
+     - 79.991 kHz
+     - 127.67 kHz
+     - 9.99 kHz
+     - extracted core
+   * - Frequency error after trim, 27 C, 1.8 V
+     - ±1%
+     - -0.013% (code 25)
+     - -0.006% (code 4)
+     - -0.277% (code 56)
+     - 0.72 points
+     - extracted core
+   * - Supply sensitivity, 1.62 V to 1.98 V, at -40 C, 27 C and 105 C
+     - 1%
+     - 0.186%, 0.116%, 0.183%
+     - 0.257%, 0.236%, 0.192%
+     - 0.121%, 0.147%, 0.171%
+     - 0.74 points
+     - extracted core
+   * - Temperature drift, -40 C to 105 C, 1.8 V
+     - 12%
+     - 7.12%
+     - 8.12%
+     - 6.32%
+     - 3.88 points
+     - extracted core with the card's res_xhigh_po coefficient (section 6)
+   * - Frequency sigma over mean under mismatch, 30 samples
+     - 0.01
+     - 0.0067
+     -
+     -
+     - 0.0033
+     - extracted core, with device mismatch
+   * - Supply current, 1.8 V, 27 C
+     - 3.0 uA
+     - 0.970 uA (1.75 uW)
+     -
+     -
+     - 2.03 uA
+     - extracted core
+   * - Duty cycle (stretch)
+     - 48% to 52%
+     - 50.11%
+     - 50.09%
+     - 50.53%
+     - 1.47 points
+     - extracted core
+   * - EA phase margin, integrator with its real load
+     - 60 deg
+     - 67.91 deg
+     - 68.73 deg
+     - 66.81 deg
+     - 6.81 deg
+     - extracted core
+   * - EA phase margin, core alone with a bench bias (core configuration)
+     - 60 deg
+     - 67.88 deg
+     - 68.72 deg
+     - 66.79 deg
+     - 6.79 deg
+     - extracted core
+   * - V-I loop phase margin
+     - 60 deg
+     - 71.29 deg
+     - 73.26 deg
+     - 69.19 deg
+     - 9.19 deg
+     - schematic
+   * - First full-swing CLK edge after the supply ramp starts
+     - 50 us
+     - 28.71 us
+     - 28.06 us
+     - 24.27 us
+     - 21.29 us
+     - extracted core
+   * - Time to stay within 1% of the final frequency
+     - 1000 us
+     - 118.7 us
+     - 175.7 us
+     - 98.8 us
+     - 824 us
+     - extracted core
+   * - V-I current within 1% of final after the supply settles
+     - 40 us
+     - 24.77 us
+     - 17.23 us
+     - 22.08 us
+     - 15.23 us
+     - schematic
+   * - Model frequency against transistors, code 25
+     - ±2%
+     - +0.51%
+     - +0.43%
+     - -0.03%
+     - 1.49 points
+     - model against extracted core
+   * - Counts read by the self-checking bench
+     - 5 or more
+     - 6
+     -
+     -
+     - 1
+     - model and RTL in Icarus
+   * - Counts more than 1 count from the expected value
+     - 0
+     - 0
+     -
+     -
+     - met
+     - model and RTL in Icarus
+   * - Outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - met
+     - RTL in Icarus
+   * - Routing and DRC violations of the test logic
+     - 0
+     - 0
+     -
+     -
+     - met
+     - routed test logic
+   * - Worst setup slack, slow and fast, 5% derate
+     - 0 ns or more
+     - 48.86 ns
+     -
+     -
+     - 48.86 ns
+     - routed test logic, extracted
+   * - Worst hold slack, slow and fast, 5% derate
+     - 0 ns or more
+     - 0.289 ns
+     -
+     -
+     - 0.289 ns
+     - routed test logic, extracted
+
+The logic and flow rows run once, because the RTL has no process corner and
+the flow times its own corners: the slow corner is sky130_fd_sc_hd at
+ss, -40 C, 1.60 V with the kit's maximum RC, and the fast corner ff,
+-40 C, 1.95 V with its minimum RC. The worst setup path is the 50 ns bound
+on the window's entry into the CLK domain, and the worst hold path lies
+between synchroniser flops at the fast corner.
+
+The rows below are the project's own. They guard hazards of the kit and of
+the design that no row of the specification reaches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 13 13 13 19
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - Frequency 25 us to 75 us after a forced overrun of either ramp,
+       against the frequency before
+     - 1%
+     - 1.72%
+     - 4.21%
+     - 0.55%
+     - **not met** (section 11)
+   * - Settling after a 1 ms ramp of VDD and VREF together
+     - 1000 us
+     - 31.8 us
+     - 31.4 us
+     - 17.8 us
+     - met
+   * - Ramp copy B against ramp copy A
+     - ±1%
+     - 0.000%
+     - 0.000%
+     - 0.000%
+     - met
+   * - Summing node minus VREF at the EA loop's operating point, macro and
+       core alone
+     - ±10 mV
+     - -0.05 mV
+     - -0.02 mV
+     - -0.09 mV
+     - met
+   * - Voltage across R in every bench (a false operating point of
+       res_xhigh_po reads hundreds of volts)
+     - 0.4 V to 0.6 V
+     - 0.4996 V to 0.4999 V
+     - 0.4996 V to 0.4999 V
+     - 0.4995 V to 0.4999 V
+     - met
+   * - Latch changes that no comparator edge or ARM explains, every
+       transient bench
+     - 0
+     - 0
+     - 0
+     - 0
+     - met, in every nominal run
+   * - Clock phases under 60% of the median, osc
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+
+The supply current gives 1.75 uW at 1.8 V, against the 5.4 uW that the
+specification allows at typical. The trim codes are those of the trim
+search, which runs the macro at code 25, moves to the code that the trim
+law gives and confirms it.
+
+5. Trimming through the test mode
+=================================
+
+5.1 Test logic
+--------------
+
+While TEST is high, a counter in the GATE domain opens a window of exactly
+1000 GATE periods. The window enters the CLK domain through a two-flop
+synchroniser, where a 20-bit counter counts CLK rising edges while it is
+open and stops at all ones. Four GATE periods after the window closes, the
+count is loaded into a shift register in the GATE domain and shifted out on
+SOUT, a start bit (1) first and then the count MSB first, one bit per GATE
+period. The measurement then repeats while TEST stays high. The
+synchroniser delays both window edges alike, so the count is within one
+count of 1000·f_CLK/f_GATE.
+
+TEST low clears the window, both counters and the shift register at once,
+and each domain leaves that clear through its own two-flop synchroniser of
+TEST. RST_N clears every register. The logic holds the registers below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Clock
+     - Function
+   * - gate_release
+     - 2
+     - GATE
+     - release of the GATE domain from TEST low or RST_N low
+   * - step
+     - 11
+     - GATE
+     - GATE periods since the measurement began, 0 to 1024
+   * - window
+     - 1
+     - GATE
+     - high for GATE periods 1 to 1000 of the measurement
+   * - shift
+     - 21
+     - GATE
+     - start bit and count, MSB on SOUT
+   * - clock_release
+     - 2
+     - CLK
+     - release of the CLK domain from TEST low or RST_N low
+   * - window_sync
+     - 3
+     - CLK
+     - two-flop synchroniser of the window and its edge detector
+   * - count
+     - 20
+     - CLK
+     - saturating count of CLK rising edges
+
+A tester counts GATE rising edges from the first one after TEST rises, with
+TEST set up before that edge, and samples SOUT at the falling edge after
+each rising edge. The events fall on the edges below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - GATE rising edge
+   * - Window opens
+     - 3
+   * - Window closes
+     - 1003
+   * - Start bit (1) on SOUT
+     - 1007
+   * - Count bit 19 - i on SOUT
+     - 1008 + i, for i from 0 to 19
+   * - SOUT back to 0
+     - 1028
+   * - The same events of the next measurement
+     - 1025 edges later
+
+GATE must run between 200 Hz and one tenth of the CLK frequency. Below
+about 177 Hz the count can reach all ones at the fastest corner and code
+(the model gives 185 kHz at code 0 at ff_hot and 105 C in the sign-off
+run), and it then reads 1,048,575.
+
+5.2 Trim procedure
+------------------
+
+The frequency moves with the code by the trim law of R, R(code) =
+R0·(0.75 + code/100), so one code moves it by at most 1.33% and the
+nearest code is within 0.67% of 100 kHz. A tester trims each part as
+follows.
+
+1. Power the part with RST_N released and TEST low, at the trim code 25 (the
+   reset code) and at 27 C, and wait 1 ms for the frequency to settle.
+2. Run GATE at a known frequency f_GATE, for example 1 kHz, which gives a
+   count near 100,000 (a resolution of 0.001%) in about 1 s.
+3. Raise TEST ahead of a GATE rising edge, and read the start bit and the
+   20 count bits on SOUT at the edges of section 5.1.
+4. Compute the frequency at the present code, f0 = count·f_GATE/1000.
+5. Compute the new code from the trim law, code = round((75 + c0)·f0 /
+   100 kHz - 75), with c0 the present code, and limit it to 0 to 63.
+6. Drop TEST, which clears the logic, set TRIM to the new code (TRIM may
+   change only while TEST is low), and wait 1 ms.
+7. Raise TEST and read again (the check read). A part within 1% of 100 kHz
+   is trimmed. If the check read is further from 100 kHz than 0.67%, fit
+   the law's offset to the two reads, k = (f1·c1 - f0·c0)/(f0 - f1), and
+   set code = round((k + c1)·f1/100 kHz - k), as in steps 6 and 7.
+8. Drop TEST. The logic then holds every register clear and draws only
+   leakage.
+
+The trim search of the sign-off (bench trim) follows steps 4, 5 and 7 on
+transistors, with the frequency read from CLK instead of the count. Its
+codes and errors are in section 4. The 1 ms waits are the start-up
+settling limit. The settling after a code change was not simulated.
+The logic bench runs the tester's side of the procedure around the model.
+It makes six reads on four codes: at 200 Hz, at one tenth of the clock
+(three reads, two of them in one session while TEST stays high), at 1 kHz
+and, to reach all ones, at 66 Hz. TEST is dropped and GATE stopped for
+50 ms between sessions, with the new code set while TEST is low. In the
+sign-off run every read was within one count of 1000·f_CLK/f_GATE, and the
+read at 66 Hz gave all ones.
+
+6. Temperature compensation
+===========================
+
+The kit's model card gives res_xhigh_po a body coefficient of
+tc1 = -1.47e-3 - 5e-7·Rsheet per kelvin (-2.47e-3/K at the typical
+2000 ohm/sq) and tc2 = 2.7e-6 per kelvin squared, from 25 C. ngspice drops
+it, because the card puts it on a behavioural resistor. Alone, that
+resistor would move the frequency by about +21% at 105 C and -15% at
+-40 C, so no uncompensated res_xhigh_po meets the 12% limit. R is therefore
+built as res_xhigh_po in series with res_high_po (+0.514e-3/K, which
+ngspice keeps) in the same ratio in every part of the trim string, and the
+coefficient of R does not move with the code. This is the resistor
+temperature compensation that the specification places later. It departs
+from a res_xhigh_po resistor alone, since about half of VREF falls across
+res_high_po.
+
+The drift bench runs the macro at -40 C, 27 C and 105 C, measures in each
+run the share of the voltage across R that falls on res_xhigh_po, and
+applies the card's coefficients to that share: the estimate is
+f_sim(T) / (s(T)·K(T) + 1 - s(T)) with K(T) = 1 + tc1·(T - 25) +
+tc2·(T - 25)². The table gives that estimate (the specification's row)
+beside the frequency as simulated and beside the same estimate for R of
+res_xhigh_po alone, from the sign-off run (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Estimate (the row)
+     - As simulated
+     - res_xhigh_po alone, estimated
+     - res_xhigh_po share of R at -40 C, 27 C, 105 C
+   * - tt
+     - 7.12%
+     - 2.09%
+     - 21.65%
+     - 0.508, 0.501, 0.489
+   * - ss_cold
+     - 8.12%
+     - 2.01%
+     - 23.45%
+     - 0.519, 0.511, 0.500
+   * - ff_hot
+     - 6.32%
+     - 2.27%
+     - 19.75%
+     - 0.498, 0.491, 0.480
+
+The model applies the same coefficients to its own temperature runs of the
+V-I converter (section 9). In the sign-off run it gives 7.12%, 8.11% and
+6.32% at tt, ss_cold and ff_hot, within 0.01 points of the drift bench.
+Offset drift, switch resistance and hot leakage into the summing node are in
+the transistor runs. Only the resistor's coefficient is added.
+
+7. Curves
+=========
+
+The frequency over temperature in 5 C steps, over supply and over all 64
+codes is too long a record for transistor runs in CI, so the curves below
+come from the model (section 9) on the block figures of each corner, from
+``make datasheet-plots`` on commit 5d4c96a. At each corner the model varies
+only what its block runs give: the ramp current and the resistor share over
+temperature (from runs at -40 C, 27 C and 105 C) and the ramp current over
+supply (from runs at 1.62 V, 1.8 V and 1.98 V). The other figures are held
+at the corner's own temperature and supply. The code curve is taken at
+27 C, where a part is trimmed.
+
+Frequency at code 25 against temperature. The solid lines apply the card's
+coefficient of res_xhigh_po (section 6) and the dashed lines are as
+simulated.
+
+.. image:: plots/freq_temperature.png
+   :width: 80%
+
+Frequency at code 25 against supply, as a deviation from its 1.8 V value.
+
+.. image:: plots/freq_supply.png
+   :width: 70%
+
+Frequency against trim code at 27 C and each corner's supply.
+
+.. image:: plots/freq_code.png
+   :width: 70%
+
+The start-up below is a transistor run (extracted core) of the startup
+bench at tt, from the same ``make datasheet-plots``. CLK follows VDD while
+the latch powers up, stays high under ARM, and gives its first full-swing
+edge at 28.7 us. The lower plot gives the frequency of each period.
+
+.. image:: plots/startup.png
+   :width: 70%
+
+8. Jitter
+=========
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the jitter below is an estimate. Each source's noise spectrum
+comes from a .noise run at the oscillator's operating point (the ramp
+copies held at mid-ramp, comparator A held at its crossing, the EA closed
+around CINT as in hold) and is weighted by the way it reaches a clock edge.
+Ramp-current noise is integrated over each half period and divided by the
+current, comparator noise is referred to its input over its first stage's
+own response and divided by the ramp slope, and the EA's noise on VTH is
+taken through the sampled loop, which cancels its slow part. The
+behavioural res_xhigh_po makes only 0.1% of its 4kTR in .noise, so its
+thermal noise is added by hand through the V-I loop's transfer to the
+copies. res_high_po makes its full 4kTR and gets nothing added. The kT/C of
+the reset and transfer switches is added by hand as well. Integrals run
+from 1 Hz, the span of a 1 s record.
+
+The table gives the rms period jitter and the rms cycle-to-cycle jitter at
+code 25, in ns, from ``make jitter`` on commit fd546bf (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ramp current (transistors and res_high_po)
+     - 2.28 / 2.85
+     - 2.67 / 3.41
+     - 1.93 / 2.37
+   * - res_xhigh_po, added by hand
+     - 0.53 / 0.53
+     - 0.63 / 0.72
+     - 0.42 / 0.38
+   * - Comparators
+     - 3.33 / 4.93
+     - 4.87 / 7.30
+     - 8.64 / 13.82
+   * - EA noise on VTH
+     - 4.51 / 6.99
+     - 4.96 / 7.74
+     - 13.33 / 22.41
+   * - Reset and transfer kT/C, added by hand
+     - 2.20 / 2.05
+     - 2.29 / 2.13
+     - 2.05 / 1.91
+   * - Total
+     - 6.46 / 9.26
+     - 7.81 / 11.40
+     - 16.13 / 26.50
+   * - Total, ppm of the period
+     - 646
+     - 625
+     - 2060
+
+The comparator and the EA are linearised at equal inputs, where a real
+crossing is a large-signal event, so their terms may be off by some tens of
+percent. At ff_hot the comparator's gain peaks near 100 kHz through the
+shared bias line, which raises the VTH noise that it sees. No transient
+noise run checks the estimate.
+
+9. Real-number model
+====================
+
+The SystemVerilog model (``model/luatic.sv``) is the macro's view for
+digital simulation. It is event driven with real numbers, runs in Icarus
+(``iverilog -g2012``), drives CLK, and holds the test logic itself. One
+pass of its loop is one half period. With I the ramp copy's current at the
+code, C the timing capacitance of that ramp, t_cmp the comparator delay,
+and t_rst and t_smp the delays from a comparator edge to the start of the
+other ramp and to the opening of the sample switch, each half period and
+its held peak are
+
+    H = t_rst + C·VTH/I + t_cmp
+
+    V_peak = (I/C)·(C·VTH/I + t_cmp + t_smp) + V_ped
+
+where V_ped is the pedestal that the held peak carries. At the end of the
+transfer pulse the charge on the summing node is kept when CS joins it,
+CS·V_peak + CINT·(V_sum - VTH) = CS·V_sum' + CINT·(V_sum' - VTH'), with
+V_sum = VREF + V_os - (VTH - VREF)/A for an EA of gain A and balance offset
+V_os. The loop settles at V_peak = VREF + V_os, so
+
+    H = C·(VREF + V_os - V_ped)/I + t_rst - t_smp.
+
+The current follows the trim law, I(code) = I(25)/(0.75 + code/100), and
+for the curves of section 7 the card's coefficient of res_xhigh_po divides
+it by s·K(T) + 1 - s (section 6). ARM holds the first ramp until the time
+that the latch run gives, and an overrun resets VTH to VREF.
+
+The model bench takes every figure from block runs of the netlists at each
+corner (the extracted core, the schematics of the V-I converter and the
+latch), then runs the model at code 25 and one transistor run of the whole
+macro at the same corner and code, and compares the two frequencies. The
+comparison leaves out the card's coefficient of res_xhigh_po, which the
+transistor run lacks as well. The block runs are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figures
+   * - V-I converter, operating point, copies held at 0.25 V
+     - ramp currents of copies A and B, res_xhigh_po share of R, and the same
+       at -40 C, 27 C, 105 C, 1.62 V, 1.8 V and 1.98 V for the curves
+   * - Capacitor sizes of the core's netlist at 1 MHz, core with its EA
+       loop opened at VTHO/VTH
+     - CS and CINT from the netlist's capacitors and wiring, EA gain at 0.1 Hz
+   * - Latch alone, comparator edges of 20 ns
+     - t_smp, t_rst, the CLK delay, the transfer pulse, the ARM release
+   * - Core, each ramp charged by its copy's current, VTH held at 0.44 V
+     - C (from the charge between 0.05 V and 0.40 V), t_cmp, the kick of
+       the comparator's edge on the ramp
+   * - Core, loop closed, switches on bench timing, samples at 0.53 V and
+       0.57 V on each ramp, 20 us apart
+     - V_ped, the balance point VREF + V_os and the integrator's step per
+       transfer, read over whole cycles
+
+The block figures and the agreement at code 25 are below, from the sign-off
+run. The timing capacitance read from the netlist's capacitors and wiring
+alone (1.192, 1.345 and 1.050 pF for ramp A) is 0.5% to 0.6% below the
+charge measurement, the rest being device capacitance on the ramp node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ramp current I, copies A and B
+     - 123.09 nA
+     - 110.78 nA
+     - 139.20 nA
+   * - Timing capacitance C, ramp A
+     - 1.1986 pF
+     - 1.3512 pF
+     - 1.0564 pF
+   * - CS and CINT (netlist)
+     - 111.4 fF, 408.4 fF
+     - 126.4 fF, 461.5 fF
+     - 97.5 fF, 358.7 fF
+   * - EA gain
+     - 94.1 dB
+     - 91.9 dB
+     - 96.0 dB
+   * - Integrator step per transfer, measured (netlist)
+     - 0.258 (0.273)
+     - 0.260 (0.274)
+     - 0.260 (0.272)
+   * - Balance offset V_os
+     - -1.96 mV
+     - -0.92 mV
+     - +1.02 mV
+   * - Pedestal V_ped
+     - -13.2 mV
+     - -11.5 mV
+     - -15.4 mV
+   * - Comparator delay t_cmp at 0.44 V
+     - 726 ns
+     - 923 ns
+     - 623 ns
+   * - t_smp, t_rst
+     - 2.3 ns, 2.3 ns
+     - 6.3 ns, 6.3 ns
+     - 0.65 ns, 0.60 ns
+   * - Transfer pulse end after the comparator edge
+     - 0.92 us
+     - 1.26 us
+     - 0.69 us
+   * - Model frequency
+     - 100.49 kHz
+     - 80.333 kHz
+     - 127.64 kHz
+   * - Transistor frequency (extracted core)
+     - 99.987 kHz
+     - 79.991 kHz
+     - 127.67 kHz
+   * - Error
+     - +0.51%
+     - +0.43%
+     - -0.03%
+
+The pedestal is the largest term after C and I. It is mostly the coupling
+of the ramp node into CS through 2.3 fF of wiring as the reset switch pulls
+the ramp to 0 V after the sample switch opens, and without it the model
+would run some 2.6% fast. The attempts that led to this bench are recorded
+in Luatic design failures, section 4.1.
+
+10. Layout and area
+===================
+
+The core (both comparators, the EA, CA, CB, CS_A, CS_B, CINT, the switches
+and the overrun detectors) is drawn by ``layout/luatic_core.py``. Its
+comparator input pairs and the EA input pair are cross-quads, and CA and CB
+are interdigitated in a 2 by 4 array of 0.25 pF units inside a ring of dummy
+units. It is DRC-clean in Magic and in the kit's KLayout deck and matches
+its schematic in LVS (signoff/core.toml, in the sign-off run). The picture
+below is rendered from the GDS by ``make layout-plot``.
+
+.. image:: plots/luatic_core.png
+   :width: 60%
+
+The areas below are drawn figures. The V-I converter and the latch are not
+drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Source
+   * - luatic_core
+     - 168 um by 199 um
+     - 33,542 um²
+     - sign-off, signoff/core.toml
+   * - luatic_test
+     - 83.6 um by 83.6 um (die)
+     - 6,983 um² (3,669 um² of cells)
+     - stock OpenROAD flow (sky130_fd_sc_hd), flow bench
+
+11. Not built or not met
+========================
+
+The items below are open. The first three stand in the sign-off's pending
+list with their reasons.
+
+- The recovery after a forced overrun, a row of the project's own (limit 1%
+  from 25 us to 75 us after the forcing), is not met: 1.72% at tt, 4.21% at
+  ss_cold and 0.55% at ff_hot. ARM returns VTH to VREF, while the loop
+  works with VTH some 64 mV below VREF on the drawn core because of the
+  comparator delay, so the loop needs about ten half periods to walk it
+  back.
+- Two of the 30 mismatch samples of the osc bench at tt have latch changes
+  that no comparator edge or ARM explains (one and three). The design
+  failures trace them, by inference only, to the solver's step across a
+  fast latch edge. No row judges the samples' count.
+- The EA loop bench finds no operating point at two crossing corners
+  outside the locked ones (slow and cold with typical passives, and fast
+  with high passives) because of its Newton start.
+- The V-I converter and the latch are not drawn, so the macro's area is not
+  known yet. The transistor netlist holds the analog part alone, and no
+  transient bench runs the test logic on transistors.
+- The spread-spectrum mode, which the specification places later, is not
+  built.

@@ -8,18 +8,24 @@ across a trimmed resistor R, and mirrored copies of that current ramp two
 1 pF MIM capacitors in turn. R is res_xhigh_po in series with res_high_po
 of about the same resistance in every part of its trim string, so the
 positive coefficient of res_high_po takes out about half of the negative
-one of res_xhigh_po (section 4). A PMOS-input comparator on each ramp fires
-at the threshold VTH and toggles an SR latch. A switched-capacitor
-integrator around a two-stage error amplifier with indirect compensation
-compares each sampled ramp peak with VREF and moves VTH until the two agree,
-so comparator delay and offset drop out and the period is 2·R·C. A 6-bit
-static bus trims R from 0.75·R0 to 1.38·R0.
+one of res_xhigh_po. A PMOS-input comparator on each ramp fires at the
+threshold VTH and toggles an SR latch. A switched-capacitor integrator
+around a two-stage error amplifier with indirect compensation compares each
+sampled ramp peak with VREF and moves VTH until the two agree, so
+comparator delay and offset drop out and the period is 2·R·C. A 6-bit
+static bus trims R from 0.75·R0 to 1.38·R0, and a production test mode
+counts the clock over 1000 periods of a tester's gate clock and shifts the
+count out, so that a tester can choose the code.
 
 The circuits are hand-written SPICE on the kit's transistors, resistors and
 capacitors, sized from gm/ID and delay tables that `sizing/sweep.py` builds
 from ngspice sweeps. The core (comparators, amplifier, capacitors and
 switches) is drawn by `layout/luatic_core.py` and every bench simulates its
-extracted netlist.
+extracted netlist. The test logic is synthesisable SystemVerilog that the
+stock OpenROAD flow places and routes, and a real-number SystemVerilog
+model, fed by block runs of the netlists, stands for the macro in digital
+simulation. The Luatic datasheet gives the pins, the figures at every
+corner, the trim procedure and the curves.
 
 ## 1. Block diagram
 
@@ -42,81 +48,69 @@ extracted netlist.
           | luatic_latch  NOR SR latch, non-overlap, transfer     |
           |               one-shot, ARM hold with VTH window, CLK |---> CLK
           +-------------------------------------------------------+
+                                                         |
+          CLK, TEST, GATE, RST_N --> luatic_test (SystemVerilog) --> SOUT
 ```
+
+The sources are laid out as the table below shows.
 
 | File                     | Contents                                                        |
 |--------------------------|-----------------------------------------------------------------|
-| `ip/luatic.spice`        | top level                                                       |
+| `ip/luatic.spice`        | transistor top level, the analog part of the macro              |
 | `ip/luatic_vi.spice`     | V-I converter, trim string, bias mirror, start-up, INIT         |
 | `ip/luatic_core.spice`   | timing and sampling capacitors, switches, overrun detectors     |
 | `ip/luatic_cmp.spice`    | continuous-time ramp comparator                                 |
 | `ip/luatic_ea.spice`     | two-stage error amplifier, common-gate indirect compensation    |
 | `ip/luatic_latch.spice`  | phase latch, non-overlap, transfer one-shot, ARM hold, CLK      |
 | `layout/luatic_core.py`  | gdstk script that draws luatic_core                             |
+| `rtl/luatic_test.sv`     | test logic: gate window, synchroniser, counter, shift register  |
+| `model/luatic.sv`        | real-number model of the macro, with the test logic inside      |
+| `flow/`                  | OpenROAD flow settings, constraints and runner of the test logic|
+| `bench/`                 | ngspice decks, Icarus testbenches, configurations outside CI    |
+| `luatic/`                | measurements, post scripts and command benches                  |
 
 The amplifier output VTHO and the threshold VTH are separate ports of the
 core, joined in the top level, so that the loop benches can break the loop
-there. The test-mode logic (TEST, GATE, RST_N, SOUT) and the real-number
-model are not built yet. They stand in `signoff/pending`.
+there. The test logic is a block of its own. The SystemVerilog model joins
+it to the oscillator, and no transistor bench runs it.
 
 ## 2. Results
 
-Every figure below was made by one run of `make signoff` (both
-configurations) on commit 8023d26, with luatic_core as its extracted
-layout and luatic_vi and luatic_latch as schematics (hand-written SPICE on
-the kit's devices, with estimated wire loads). Where a row runs at several
-corners the worst figure is given, with the others beside it. No figure
-comes from a model. The CI run of the same circuits gives the verdict.
+Every figure below comes from one run of `make signoff` on commit 1389042,
+with luatic_core as its extracted layout and luatic_vi and luatic_latch as
+schematics. The Luatic datasheet, section 4, gives each row at every corner
+with its margin, its source (model, schematic or extracted) and its run.
 
-| Row | Limit | Figure (worst) | At | Others | Status |
-|-----|-------|----------------|----|--------|--------|
-| typical_frequency | 97 to 103 kHz | 99.987 kHz | tt | | met |
-| corner_frequency | 70 to 140 kHz | 79.991 kHz | ss_cold | 127.67 kHz ff_hot | met |
-| trimmed_frequency | ±1% | -0.277% (code 56) | ff_hot, 27 C, 1.8 V | -0.013% tt (code 25), -0.006% ss_cold (code 4) | met |
-| supply_sensitivity | 1% | 0.257% | ss_cold, -40 C | 0.12% to 0.24% at the other eight | met |
-| temperature_drift | 12% | 8.12% | ss_cold | 7.12% tt, 6.32% ff_hot; card coefficient on the res_xhigh_po share, an estimate (section 4) | met |
-| mismatch_sigma | 0.01 | 0.0067 | tt, 30 samples | 98.96 kHz to 102.69 kHz | met |
-| supply_current | 3 uA | 0.970 uA | tt | | met |
-| duty_cycle (stretch) | 48% to 52% | 50.53% | ff_hot | 50.11% tt, 50.09% ss_cold | met |
-| ea_phase_margin | 60 deg | 66.81 deg | ff_hot | 67.91 tt, 68.73 ss_cold | met |
-| vi_phase_margin | 60 deg | 69.19 deg | ff_hot | 71.29 tt, 73.26 ss_cold | met |
-| startup_first_edge | 50 us | 28.71 us | tt | 28.06 ss_cold, 24.27 ff_hot | met |
-| startup_settling | 1000 us | 175.7 us | ss_cold | 118.7 tt, 98.8 ff_hot | met |
-| bias_startup | 40 us | 24.78 us | tt | 17.23 ss_cold, 22.08 ff_hot | met |
-| model_agreement | ±2% | none | | the model is not built | pending |
-| logic_reads, logic_count_misses, logic_reset_unknowns | | none | | the test logic is not built | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | | none | | the test logic is not built | pending |
+The table below gives the worst figure of each row and where it falls.
 
-The drawn core has a configuration of its own, `signoff/core.toml`, whose
-row judges luatic_core alone on its extracted netlist, with a bench bias in
-place of luatic_vi. It ended in SIGNOFF PASS in the same run: DRC clean in
-Magic and in the kit's KLayout deck, LVS matched, and the planted layout
-fault caught by LVS.
+| Row | Limit | Worst figure | At | Source | Status |
+|-----|-------|--------------|----|--------|--------|
+| typical_frequency | 97 to 103 kHz | 99.987 kHz | tt | extracted core | met |
+| corner_frequency | 70 to 140 kHz | 79.991 kHz | ss_cold | extracted core | met |
+| trimmed_frequency | ±1% | -0.277% (code 56) | ff_hot, 27 C, 1.8 V | extracted core | met |
+| supply_sensitivity | 1% | 0.257% | ss_cold, -40 C | extracted core | met |
+| temperature_drift | 12% | 8.12% | ss_cold | extracted core, card coefficient applied | met |
+| mismatch_sigma | 0.01 | 0.0067 | tt, 30 samples | extracted core | met |
+| supply_current | 3 uA | 0.970 uA | tt | extracted core | met |
+| duty_cycle (stretch) | 48% to 52% | 50.53% | ff_hot | extracted core | met |
+| ea_phase_margin | 60 deg | 66.81 deg | ff_hot | extracted core | met |
+| vi_phase_margin | 60 deg | 69.19 deg | ff_hot | schematic | met |
+| startup_first_edge | 50 us | 28.71 us | tt | extracted core | met |
+| startup_settling | 1000 us | 175.7 us | ss_cold | extracted core | met |
+| bias_startup | 40 us | 24.77 us | tt | schematic | met |
+| model_agreement | ±2% | +0.51% | tt | model against extracted core | met |
+| logic_reads | 5 or more | 6 | | model and RTL | met |
+| logic_count_misses | 0 | 0 | | model and RTL | met |
+| logic_reset_unknowns | 0 | 0 | | RTL | met |
+| flow_violations | 0 | 0 | | routed test logic | met |
+| flow_setup_slack | 0 ns or more | 48.86 ns | slow and fast | routed test logic | met |
+| flow_hold_slack | 0 ns or more | 0.289 ns | slow and fast | routed test logic | met |
+| core_ea_phase_margin (core) | 60 deg | 66.79 deg | ff_hot | extracted core alone | met |
+| overrun_recovery (own) | 1% | 4.21% | ss_cold | extracted core | **not met** |
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|-----|-------|----|---------|--------|--------|
-| core_ea_phase_margin | 60 deg | 68.0 deg | 68.8 deg | 66.8 deg | met, extracted |
-| core_loop_summing_node | ±10 mV | -0.05 mV | -0.02 mV | -0.09 mV | met, extracted |
-
-Rows of the project's own in `signoff/luatic.toml`, from the same run:
-
-| Row | Limit | Figure (worst) | At | Status |
-|-----|-------|----------------|----|--------|
-| *_resistor_voltage (nine benches) | 0.4 V to 0.6 V | 0.4995 V to 0.4999 V | all | met |
-| *_unexplained_changes (osc, supply, trim, drift, startup, slow_ramp, overrun) | 0 | 0 | all nominal runs | met; 2 of the 30 mismatch samples of osc had 1 and 3, which no row judges (listed in `signoff/pending`) |
-| osc_short_phases | 0 | 0 | all | met |
-| ea_loop_summing_node | ±10 mV | -0.091 mV | ff_hot | met |
-| slow_ramp_settling | 1000 us | 31.8 us from the end of a 1 ms ramp | tt | met (31.4 ss_cold, 17.8 ff_hot) |
-| overrun_forcing_a/b, overrun_caught_a/b | 1 V | 1.62 V and above | ss_cold | met |
-| overrun_recovery | 1% | 4.21% | ss_cold | **unmet**, pending (1.72% tt, 0.55% ff_hot) |
-
-The luatic run failed on overrun_recovery, on the rows of the parts not
-built yet, and on two rows of `signoff/pending` that it showed met
-(temperature_drift and osc_short_phases), which were then taken off the
-list. The list now holds overrun_recovery, the rows and parts not built
-yet, and two misses with no row: short phases left in 2 of the 30
-mismatch samples and in a supply run on the schematic core, and the EA loop
-bench's operating point at two crossing corners. The
+The run ended in SIGNOFF OPEN, failing only on overrun_recovery, a row of
+the project's own, which stands in `signoff/pending` with the listed misses
+that no row judges. The core's configuration ended in SIGNOFF PASS. The
 crossing runs are recorded in Luatic crossing runs, and each design failure
 with its cause, fix and run in Luatic design failures.
 
@@ -124,8 +118,8 @@ with its cause, fix and run in Luatic design failures.
 
 The two commands below set the project up and run it. The first runs the
 oscillator at typical and prints its frequency, duty cycle and supply
-current. The second builds the sizing tables, passes the tests and runs the
-whole sign-off.
+current. The second builds the sizing tables, draws the core, passes the
+tests and runs the whole sign-off.
 
 ```
 make osc
@@ -133,53 +127,27 @@ make check
 ```
 
 Both build the project's own Python environment in `build/venv` first.
-`make sim BENCH=supply CORNER=ss_cold` runs one bench at one corner, `make
-test` runs the unit tests of the measurements alone, `make layout` draws
-the core into `build/layout/luatic_core.gds`, and `make crossings` runs the
-crossing corners, which CI does not. CI runs `.ci/run`, which installs what
-the project uses and calls `make check`.
+The other targets are these.
 
-The project needs ngspice, Magic, netgen, KLayout, the SKY130 kit under
-`PDK_ROOT` and `signoff`, the sign-off command of the project. Only a run that ends in SIGNOFF PASS is
-signed off. A run that ends in SIGNOFF OPEN has failed only on the rows and
-parts listed in `signoff/pending`, which CI prints.
+| Target | Does |
+|--------|------|
+| `make sim BENCH=supply CORNER=ss_cold` | one bench at one corner |
+| `make test` | the unit tests of the scripts |
+| `make layout`, `make layout-plot` | the core's GDS, and its picture |
+| `make flow` | the test logic through the stock OpenROAD flow, in `build/flow` |
+| `make datasheet-plots` | the datasheet's curves, from the run folders of the last `make signoff` |
+| `make jitter` | the jitter estimate at the three corners (outside CI) |
+| `make crossings` | the crossing corners (outside CI) |
 
-## 4. Temperature drift
+CI runs `.ci/run`, which installs what the project uses and calls `make
+check`. The project needs ngspice, Magic, netgen, KLayout, Icarus Verilog,
+Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, the SKY130 kit
+under `PDK_ROOT` and `signoff`, the sign-off command of the project. Only a
+run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF
+OPEN has failed only on the rows and parts listed in `signoff/pending`,
+which CI prints.
 
-ngspice simulates res_xhigh_po as a behavioural resistor and drops the body
-temperature coefficient of the kit's model card (tc1 of -1.47e-3 - 5e-7·rs
-per kelvin, tc2 of 2.7e-6 per kelvin squared, from 25 C), while res_high_po
-keeps its +0.514e-3 per kelvin. R is therefore a composite, and the drift
-bench measures in each run the share of the voltage across R that falls on
-res_xhigh_po (0.48 to 0.52) and applies the card's coefficients to that
-share alone. This estimate is the specification's row. The table gives it
-beside the frequency as simulated and beside the estimate for R of
-res_xhigh_po alone, from the run named in section 2.
-
-| Corner | Estimate (row) | As simulated | res_xhigh_po alone |
-|--------|----------------|--------------|--------------------|
-| tt | 7.12% | 2.09% | 21.65% |
-| ss_cold | 8.12% | 2.01% | 23.45% |
-| ff_hot | 6.32% | 2.27% | 19.75% |
-
-The composite departs from a res_xhigh_po resistor alone, since about half
-of VREF falls across res_high_po. It is the resistor temperature
-compensation that the specification places later, built now because no
-uncompensated res_xhigh_po meets the 12% row.
-
-## 5. Drawn core
-
-`layout/luatic_core.py` draws luatic_core in 168 um by 199 um
-(33,542 um², the sign-off's figure). The comparator input pairs and the
-amplifier input pair are cross-quads, and CA and CB are interdigitated in a
-2 by 4 array of 0.25 pF units inside a ring of dummy units. The extraction
-puts about 56 fF of wiring on each ramp, so R0 was set for the extracted
-core (4.08 MOhm). `make layout-plot` renders the picture below with the
-kit's layer colours.
-
-![luatic_core](doc/plots/luatic_core.png)
-
-## 6. Verification
+## 4. Verification
 
 Each bench runs at the corners of `signoff/luatic.limits.toml` (tt at 1.8 V
 and 27 C; ss, 1.62 V, -40 C with res and cap high; ff, 1.98 V, 105 C with res
@@ -192,21 +160,38 @@ run's CPU time.
 
 | Bench     | Runs | Wall time of one run (least, median, most) | Note |
 |-----------|------|--------------------------------------------|------|
-| startup   | 3    | 399 s, 463 s, 535 s                         | 1.5 ms transient |
-| slow_ramp | 3    | 509 s, 520 s, 578 s                         | 2 ms transient, 1 ms ramp of VDD and VREF |
-| osc       | 33   | 79 s, 86 s, 100 s                           | 0.3 ms, three corners and 30 samples at tt |
-| trim      | 3    | 82 s, 194 s, 285 s                          | one to three 0.3 ms runs |
-| supply    | 9    | 198 s, 221 s, 484 s                         | 0.7 ms, three temperatures at each corner |
-| drift     | 3    | 246 s, 251 s, 396 s                         | three 0.3 ms runs in one deck |
-| overrun   | 3    | 104 s, 119 s, 122 s                         | 0.4 ms, a bench of the project's own |
+| osc       | 33   | 79 s, 88 s, 103 s                           | 0.3 ms, three corners and 30 samples at tt |
+| supply    | 9    | 193 s, 220 s, 494 s                         | 0.7 ms, three temperatures at each corner |
+| startup   | 3    | 355 s, 395 s, 454 s                         | 1.2 ms |
+| slow_ramp | 3    | 260 s, 354 s, 381 s                         | 1.25 ms, 1 ms ramp of VDD and VREF |
+| drift     | 3    | 246 s, 259 s, 411 s                         | three 0.3 ms runs in one deck |
+| trim      | 3    | 82 s, 187 s, 257 s                          | one to three 0.3 ms runs |
+| model     | 3    | 168 s, 186 s, 187 s                         | block runs, the model and one 0.3 ms run of the macro |
+| overrun   | 3    | 124 s, 127 s, 136 s                         | 0.4 ms, a bench of the project's own |
+| flow      | 1    | 81 s                                        | stock OpenROAD flow on two cores, OpenSTA at two corners |
+| logic     | 1    | 48 s                                        | Icarus, reads and reset test |
+| vi_start  | 3    | 4 s, 4 s, 4 s                               | fast and slow supply ramps |
 | ea_loop   | 3    | 1 s, 6 s, 6 s                               | AC, four cases |
 | vi_loop   | 3    | 1 s, 2 s, 2 s                               | AC |
-| vi_start  | 3    | 4 s, 4 s, 4 s                               | fast and slow supply ramps |
 
-The luatic configuration took 1432 s of wall time and the core's 7 s, as
-`build/signoff-run-*.log` records. `.ci/run` on a fresh clone of commit
-efa305d with an empty HOME (the same circuits, benches and configurations)
-ended in SIGNOFF PASS for the core in 6 s and SIGNOFF OPEN for luatic in
-1508 s, with only the rows of `signoff/pending` failing, and exited 0. The runs start in the order of the
-locked rows, so startup and slow_ramp begin about 13 minutes in and end the
-run. The model, logic and flow benches of the plan do not exist yet.
+The luatic configuration took 1446 s of wall time, 1398 s for the rows
+and 48 s for its three planted faults, and the core's took 6 s, as
+`build/signoff-run-*.log` records. signoff starts the runs in the order of
+the rows, so the long startup and slow_ramp runs begin after some 16
+minutes and bound the wall time.
+
+Each planted fault is a patch that signoff applies to a copy of the project,
+and each must fail its row. All four were caught in the run of section 2.
+On a patched copy, `signoff sim signoff/luatic.toml model --corner tt` and
+`osc --corner tt` showed what `ramp_copy_length` does to the model and to the
+macro: the model's ramp current A rose from 123.09 nA to 164.16 nA and its
+frequency to 115.4 kHz, against 114.6 kHz on transistors, which misses
+typical_frequency as well.
+
+| Fault | Slip | Caught by |
+|-------|------|-----------|
+| `vi_comp_cap` | the V-I amplifier's compensation drawn at a tenth of its width | vi_phase_margin |
+| `ramp_copy_length` | ramp copy A drawn at L = 15 um for 20 um, a third more current | vi_start_copy_match |
+| `layout_cd_via` | a missing via on the EA's CD capacitor in the core's layout script | LVS of the core |
+| `logic_count_wrap` | the count's saturation check dropped, so a long window wraps | logic_count_misses |
+
