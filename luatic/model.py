@@ -34,7 +34,7 @@ import numpy as np
 from luatic import measure
 from luatic.measure import MeasureError
 from luatic.post import CARD_TC2, CARD_TNOM, SHEET_OHMS, card_tc1
-from luatic.trim import MEASURE_FROM, RESET_CODE, deck as macro_deck
+from luatic.trim import MEASURE_FROM, RESET_CODE, environment, deck as macro_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "luatic.sv", ROOT / "rtl" / "luatic_test.sv", ROOT / "bench" / "model_tb.sv"]
@@ -58,13 +58,6 @@ LATCH_EDGE_A = 60.0
 LATCH_EDGE_B = 70.0
 LATCH_EVENTS = ["arm_low", "edge_a", "smp_a", "rst_b", "clk_a", "xfr_a",
                 "edge_b", "smp_b", "rst_a", "clk_b", "xfr_b"]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set: run this as a signoff command bench")
-    return value
 
 
 # ---------------------------------------------------------------------------
