@@ -178,7 +178,10 @@ The luatic configuration took 1446 s of wall time, 1398 s for the rows
 and 48 s for its three planted faults, and the core's took 6 s, as
 `build/signoff-run-*.log` records. signoff starts the runs in the order of
 the rows, so the long startup and slow_ramp runs begin after some 16
-minutes and bound the wall time.
+minutes and bound the wall time. `.ci/run` on a fresh clone of commit
+9cf465a (the same circuits, benches and configurations) with an empty HOME
+exited 0 after 1478 s: SIGNOFF PASS for the core in 6 s and SIGNOFF OPEN for
+luatic in 1381 s, failing only on the rows of `signoff/pending`.
 
 Each planted fault is a patch that signoff applies to a copy of the project,
 and each must fail its row. All four were caught in the run of section 2.
