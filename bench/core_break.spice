@@ -19,7 +19,7 @@ vsmpa   smpa    0       {vdd}
 vsmpb   smpb    0       {vdd}
 vxfra   xfra    0       0
 vxfrb   xfrb    0       0
-varm    arm     0       0
+varm    arm     0       dc 0 pwl(0 {vdd} 150u {vdd} 150.1u 0)
 
 * ----------------------------------------------------------------------------
 * Core, opened between the amplifier output and the threshold
@@ -28,6 +28,13 @@ xcore   vdd 0 vref ia ib ibias arm rsta rstb smpa smpb xfra xfrb cmpa cmpb ovr
 +       vtho vth luatic_core
 vinj    vth     vtho    dc 0 ac 1
 iinj    0       vth     dc 0 ac 0
+
+* operating-point start, from the settling transient below
+.param ns_ibias=0 ns_vth=0 ns_vtho=0 ns_sum=0 ns_tail=0
++ ns_stage1=0 ns_mirror=0 ns_vcas=0 ns_casa=0 ns_casb=0
+.nodeset v(ibias)={ns_ibias} v(vth)={ns_vth} v(vtho)={ns_vtho} v(xcore.sum)={ns_sum}
+.nodeset v(xcore.xea.tail)={ns_tail} v(xcore.xea.stage1)={ns_stage1} v(xcore.xea.mirror)={ns_mirror} v(xcore.xea.vcas)={ns_vcas}
+.nodeset v(xcore.xea.casa)={ns_casa} v(xcore.xea.casb)={ns_casb}
 
 * DC path from VTH to SUM, open above 10 mHz
 lfb     vth     xcore.sum       1e15
@@ -38,6 +45,32 @@ ccmpb   cmpb    0       10f
 covr    ovr     0       5f
 
 .control
+* Newton starts from the end of a 250 us transient from all nodes at 0 V, in
+* which the bias starts through its own start-up and ARM holds CINT shorted
+* until 150 us, as at the macro's power-up. The operating point has ARM at its
+* DC value, low.
+tran 100n 250u uic
+let settled = v(ibias)[length(time)-1]
+alterparam ns_ibias = $&settled
+let settled = v(vth)[length(time)-1]
+alterparam ns_vth = $&settled
+let settled = v(vtho)[length(time)-1]
+alterparam ns_vtho = $&settled
+let settled = v(xcore.sum)[length(time)-1]
+alterparam ns_sum = $&settled
+let settled = v(xcore.xea.tail)[length(time)-1]
+alterparam ns_tail = $&settled
+let settled = v(xcore.xea.stage1)[length(time)-1]
+alterparam ns_stage1 = $&settled
+let settled = v(xcore.xea.mirror)[length(time)-1]
+alterparam ns_mirror = $&settled
+let settled = v(xcore.xea.vcas)[length(time)-1]
+alterparam ns_vcas = $&settled
+let settled = v(xcore.xea.casa)[length(time)-1]
+alterparam ns_casa = $&settled
+let settled = v(xcore.xea.casb)[length(time)-1]
+alterparam ns_casb = $&settled
+reset
 op
 let offset = (v(xcore.sum) - v(vref))*1000
 echo "sum_offset_mv = $&offset"

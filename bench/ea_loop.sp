@@ -31,10 +31,5 @@ xvi     vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 ia ib ibias init luatic_v
 cbias   ibias   vdd     50f
 etop    rtop    0       xvi.top 0 1
 
-* The converter also has its zero-current state. At ff_hot the operating
-* point of some cases landed there (loop gain 0.07) or failed, so Newton
-* starts from the bias line and the follower near their working points.
-.nodeset v(ibias)={vdd-0.75} v(vth)=0.5 v(vtho)=0.5 v(xcore.sum)=0.5
-
 .include bench/core_break.spice
 .end
