@@ -115,18 +115,22 @@ crossings: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, the drawn core first; each log records
-# its wall time
+# every configuration in signoff/, side by side: the small ones finish while
+# luatic.toml still runs. Each log records its wall time.
 CONFIGS := signoff/core.toml signoff/luatic.toml
 
 signoff: venv
 	mkdir -p build
-	status=0; \
+	pids=""; \
 	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); start=$$(date +%s); \
-	  signoff run $$config 2>&1 | tee build/signoff-run-$$name.log || status=1; \
-	  echo "sign-off wall time of $$name: $$(( $$(date +%s) - start )) s" | tee -a build/signoff-run-$$name.log; \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); status=0; \
+	    signoff run $$config > build/signoff-run-$$name.log 2>&1 || status=$$?; \
+	    echo "sign-off wall time of $$name: $$(( $$(date +%s) - start )) s" >> build/signoff-run-$$name.log; \
+	    exit $$status ) & pids="$$pids $$!"; \
 	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-run-$$(basename $$config .toml).log; done; \
 	exit $$status
 
 pending:

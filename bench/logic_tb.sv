@@ -166,6 +166,35 @@ module logic_tb;
   endtask
 
   // ---------------------------------------------------------------------------
+  // Reset of the oscillator
+  // ---------------------------------------------------------------------------
+  // RST_N low must hold CLK from its first microsecond on, and CLK must run
+  // again within 100 us of its release.
+
+  int reset_misses;
+
+  task automatic reset_hold();
+    longint counted;
+    test = 1'b0;
+    gate = 1'b0;
+    rst_n = 1'b0;
+    #1e3;
+    counted = clock_edges;
+    #99e3;
+    if (clock_edges != counted) begin
+      reset_misses++;
+      $display("reset: %0d CLK edges while RST_N was low, miss", clock_edges - counted);
+    end
+    rst_n = 1'b1;
+    counted = clock_edges;
+    #100e3;
+    if (clock_edges - counted < 2) begin
+      reset_misses++;
+      $display("reset: CLK did not run again after RST_N rose, miss");
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
   // The last session runs GATE at 66 Hz, below the tester's 200 Hz, so that
@@ -175,6 +204,7 @@ module logic_tb;
   initial begin
     reads = 0;
     misses = 0;
+    reset_misses = 0;
     trim = 6'd25;
     test = 1'b0;
     gate = 1'b0;
@@ -186,8 +216,10 @@ module logic_tb;
     session(40, 0.0, 1);
     session(25, 1000.0, 1);
     session(63, 66.0, 1, 1'b1);
+    reset_hold();
 
     $display("reads = %0d", reads);
+    $display("reset_misses = %0d", reset_misses);
     $display("count_misses = %0d", misses);
     $display("logic_tb finished");
     $finish;

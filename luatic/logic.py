@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # testbench: sources, figures
 BENCHES = {
     "logic_tb": (["rtl/luatic_test.sv", "model/luatic.sv", "bench/logic_tb.sv"],
-                 ["reads", "count_misses"]),
+                 ["reads", "count_misses", "reset_misses"]),
     "reset_tb": (["rtl/luatic_test.sv", "bench/reset_tb.sv"],
                  ["reset_unknowns"]),
 }

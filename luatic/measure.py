@@ -220,6 +220,63 @@ def unexplained_changes(time, clock, supply, cmpa, cmpb, arm, before=200e-9, aft
     return count
 
 
+def clock_edges(time, clock, supply):
+    """Rising and falling crossings of the clock through half the supply at each instant."""
+    level = clock - supply / 2
+    return crossings(time, level, 0.0, 1), crossings(time, level, 0.0, -1)
+
+
+def shortest_phase(time, clock, supply, start, stop, settled_from):
+    """Shortest clock phase from an event on, over the settled median of its level.
+
+    Phases run between successive crossings of half the supply. Every phase
+    that ends after start and before stop counts, the one in progress at
+    start too, and each is held against the median phase of its own level
+    (high or low) among the phases that lie between settled_from and stop.
+    """
+    rises, falls = clock_edges(time, clock, supply)
+    edges = sorted([(moment, 1) for moment in rises] + [(moment, -1) for moment in falls])
+    edges = [edge for edge in edges if edge[0] <= stop]
+    phases = [(later[0] - earlier[0], earlier[1], earlier[0], later[0])
+              for earlier, later in zip(edges, edges[1:])]
+    ratio = None
+    for level in (1, -1):
+        settled = [length for length, kind, begin, _ in phases if kind == level and begin >= settled_from]
+        if len(settled) < 2:
+            raise MeasureError(f"fewer than two settled phases between {settled_from:.4g} s and {stop:.4g} s")
+        median = float(np.median(settled))
+        after = [length for length, kind, _, end in phases if kind == level and end > start]
+        if not after:
+            raise MeasureError(f"no clock phase after {start:.4g} s")
+        level_ratio = min(after) / median
+        ratio = level_ratio if ratio is None else min(ratio, level_ratio)
+    return ratio
+
+
+def recovery_time(time, clock, supply, start, stop, tolerance=0.01, final_periods=4):
+    """Time from start after which every clock period up to stop stays within
+    tolerance of the mean of the last final_periods periods before stop.
+
+    A period in progress at start counts. Returns 0 when none leaves the
+    band, and fails when the band is left within the final periods.
+    """
+    rises, _ = clock_edges(time, clock, supply)
+    before = rises[rises <= start]
+    edges = rises[(rises > start) & (rises <= stop)]
+    if len(before):
+        edges = np.concatenate([before[-1:], edges])
+    if len(edges) < final_periods + 2:
+        raise MeasureError(f"too few clock periods between {start:.4g} s and {stop:.4g} s")
+    periods = np.diff(edges)
+    final = np.mean(periods[-final_periods:])
+    outside = np.nonzero(np.abs(final / periods - 1) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] >= len(periods) - final_periods:
+        raise MeasureError(f"frequency still outside the band before {stop:.4g} s")
+    return max(0.0, edges[outside[-1] + 1] - start)
+
+
 def high_widths(time, value, threshold, start=0.0):
     """Widths of the whole high pulses of value that begin after start."""
     rises = crossings(time, value, threshold, 1)

@@ -30,6 +30,20 @@ SLOW_RAMP_END = 1e-3
 # frequency windows around the overruns forced from 200 us (ramp A) and 300 us
 # (ramp B); bench/overrun.sp forces inside 25 us windows that start there
 OVERRUN_WINDOWS = {"before": (150e-6, 200e-6), "a": (250e-6, 300e-6), "b": (350e-6, 400e-6)}
+# events of bench/supply_step.sp and bench/brownout.sp: phases count from
+# the first time, settling from the second, and the last 50 us before the
+# third give the settled phases and frequency
+SUPPLY_STEP_EVENTS = {
+    "ramp": (150e-6, 450e-6, 550e-6),
+    "down": (550e-6, 550e-6, 670e-6),
+    "up":   (670e-6, 670e-6, 790e-6),
+}
+BROWNOUT_EVENTS = {
+    "late_reference": (10e-6, 110e-6, 400e-6),
+    "dip":            (400e-6, 422e-6, 650e-6),
+    "reset":          (650e-6, 660e-6, 800e-6),
+}
+SETTLED_WINDOW = 50e-6
 
 # res_xhigh_po body coefficients of the kit's model card, which ngspice drops
 CARD_TNOM = 25.0
@@ -214,13 +228,40 @@ def overrun(folder):
     latch_changes(folder)
 
 
+def supply_events(folder, record, events):
+    """Shortest phase and recovery time after each event of a supply or reset record."""
+    time, (clock, rail) = measure.load_record(folder / record, 2)
+    if time[-1] < max(stop for _, _, stop in events.values()):
+        raise MeasureError(f"{record} ends at {time[-1]:.4g} s, before its last event is over")
+    ratios, settles = [], []
+    for name, (start, settle_from, stop) in events.items():
+        ratio = measure.shortest_phase(time, clock, rail, start, stop, stop - SETTLED_WINDOW)
+        settle = measure.recovery_time(time, clock, rail, settle_from, stop)
+        show(f"phase_ratio_{name}", ratio, 4)
+        show(f"settle_{name}_us", settle * 1e6, 4)
+        ratios.append(ratio)
+        settles.append(settle)
+    show("phase_ratio", min(ratios), 4)
+    show("settle_us", max(settles) * 1e6, 4)
+    latch_changes(folder)
+
+
+def supply_step(folder):
+    supply_events(folder, "supply_step.txt", SUPPLY_STEP_EVENTS)
+
+
+def brownout(folder):
+    supply_events(folder, "brownout.txt", BROWNOUT_EVENTS)
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=["loop", "vi_start", "osc", "supply", "drift", "startup", "slow_ramp", "overrun"])
+    parser.add_argument("bench", choices=["loop", "vi_start", "osc", "supply", "drift", "startup", "slow_ramp", "overrun",
+                                                "supply_step", "brownout"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     if not args.dir:

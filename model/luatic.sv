@@ -133,47 +133,69 @@ module luatic (
   // next ramp's start. VTH moves when the transfer pulse ends, early in the
   // next ramp, so that ramp meets the new threshold. A transfer that ends
   // after the crossing is counted in late_transfers, because the model's
-  // timing no longer holds then.
+  // timing no longer holds then. CLK is high while ramp A runs and under ARM,
+  // as the phase latch has it.
+
+  // ARM: both ramps reset, CINT shorted, phase A
+  task automatic hold_armed();
+    arm       = 1'b1;
+    vth       = vref;
+    sum       = vref;
+    threshold = vref;
+    phase_b   = 1'b0;
+    CLK      <= #(clock_delay * 1e9) 1'b1;
+  endtask
+
+  task automatic half_period();
+    slope = ramp_current(phase_b) / (phase_b ? cap_b : cap_a);
+
+    // overrun: the ramp reaches the detector before the threshold
+    if (threshold >= overrun_level) begin
+      #(overrun_level / slope * 1e9);
+      hold_armed();
+      #(hold_time * 1e9);
+      arm = 1'b0;
+    end else begin
+      ramp_time = threshold / slope + cmp_delay;
+      #(ramp_time * 1e9);
+
+      // comparator edge: the latch toggles and CS holds the peak
+      phase_b   = !phase_b;
+      CLK      <= #(clock_delay * 1e9) !phase_b;
+      peak      = slope * (ramp_time + sample_delay) + pedestal;
+      threshold = transfer(peak, threshold);
+      vth      <= #(transfer_end * 1e9) threshold;
+      sum      <= #(transfer_end * 1e9) summing_node(threshold);
+      if (transfer_end > reset_delay + threshold * (phase_b ? cap_b : cap_a) / ramp_current(phase_b))
+        late_transfers = late_transfers + 1;
+      #(reset_delay * 1e9);
+    end
+  endtask
+
+  // RST_N low holds ARM, and ARM is held for hold_time after it rises
   initial begin
-    CLK            = 1'b0;
-    phase_b        = 1'b0;
-    arm            = 1'b1;
-    vth            = vref;
-    sum            = vref;
-    threshold      = vref;
     late_transfers = 0;
+    CLK = 1'b1;
+    hold_armed();
     #0;
     #(start_time * 1e9);
+    if (RST_N !== 1'b1) begin
+      wait (RST_N === 1'b1);
+      #(hold_time * 1e9);
+    end
     arm = 1'b0;
 
     forever begin
-      slope = ramp_current(phase_b) / (phase_b ? cap_b : cap_a);
-
-      // overrun: the ramp reaches the detector before the threshold
-      if (threshold >= overrun_level) begin
-        #(overrun_level / slope * 1e9);
-        arm       = 1'b1;
-        vth       = vref;
-        sum       = vref;
-        threshold = vref;
-        phase_b   = 1'b0;
-        CLK      <= #(clock_delay * 1e9) 1'b0;
+      fork : running
+        half_period();
+        wait (RST_N !== 1'b1);
+      join_any
+      disable running;
+      if (RST_N !== 1'b1) begin
+        hold_armed();
+        wait (RST_N === 1'b1);
         #(hold_time * 1e9);
         arm = 1'b0;
-      end else begin
-        ramp_time = threshold / slope + cmp_delay;
-        #(ramp_time * 1e9);
-
-        // comparator edge: the latch toggles and CS holds the peak
-        phase_b   = !phase_b;
-        CLK      <= #(clock_delay * 1e9) !CLK;
-        peak      = slope * (ramp_time + sample_delay) + pedestal;
-        threshold = transfer(peak, threshold);
-        vth      <= #(transfer_end * 1e9) threshold;
-        sum      <= #(transfer_end * 1e9) summing_node(threshold);
-        if (transfer_end > reset_delay + threshold * (phase_b ? cap_b : cap_a) / ramp_current(phase_b))
-          late_transfers = late_transfers + 1;
-        #(reset_delay * 1e9);
       end
     end
   end

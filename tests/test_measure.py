@@ -587,3 +587,124 @@ def test_slow_ramp_fails_on_a_missing_record(tmp_path):
 def test_slow_ramp_refuses_a_fast_ramp(tmp_path):
     slow_ramp_record(tmp_path, [(2e-3 + 1e-9, 100e3)], ramp=10e-6)
     assert post.main(["slow_ramp", "--dir", str(tmp_path)]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Supply and reset events
+# ---------------------------------------------------------------------------
+
+def clock_from_edges(time, edges, rail):
+    """Clock that starts low and toggles at each edge time, at the rail's level."""
+    toggles = np.searchsorted(np.asarray(edges), time, side="right")
+    return np.where(toggles % 2 == 1, rail, 0.0)
+
+
+def regular_edges(stop, half=5e-6):
+    return list(np.arange(half, stop, half))
+
+
+@pytest.mark.parametrize("cut", [0, 1])
+def test_shortest_phase_finds_a_cut_phase_of_either_level(cut):
+    time = np.arange(0.0, 300e-6, 5e-9)
+    rail = np.full_like(time, VDD)
+    edges = regular_edges(300e-6)
+    index = edges.index(next(edge for edge in edges if edge > 100e-6)) + cut
+    edges[index] -= 3e-6
+    clock = clock_from_edges(time, edges, rail)
+    ratio = measure.shortest_phase(time, clock, rail, 100e-6, 300e-6, 250e-6)
+    assert ratio == pytest.approx(0.4, abs=0.002)
+
+
+def test_shortest_phase_tells_a_factor_of_two():
+    time = np.arange(0.0, 300e-6, 5e-9)
+    rail = np.full_like(time, VDD)
+    # every edge from 150 us on comes 2.5 us early, so one phase is halved
+    edges = [edge if edge < 150e-6 else edge - 2.5e-6 for edge in regular_edges(300e-6)]
+    clock = clock_from_edges(time, edges, rail)
+    ratio = measure.shortest_phase(time, clock, rail, 100e-6, 300e-6, 250e-6)
+    assert ratio == pytest.approx(0.5, abs=0.002)
+
+
+def test_shortest_phase_counts_the_phase_in_progress():
+    time = np.arange(0.0, 300e-6, 5e-9)
+    rail = np.full_like(time, VDD)
+    edges = regular_edges(300e-6)
+    edges[edges.index(next(edge for edge in edges if edge > 100e-6))] -= 4e-6
+    clock = clock_from_edges(time, edges, rail)
+    # the cut phase began at 95 us, before the event
+    assert measure.shortest_phase(time, clock, rail, 100e-6, 300e-6, 250e-6) == pytest.approx(0.2, abs=0.002)
+
+
+def test_shortest_phase_follows_the_supply():
+    time = np.arange(0.0, 300e-6, 5e-9)
+    # the clock swings to 1.62 V while the threshold would sit at 0.99 V for 1.98 V
+    rail = np.where(time < 100e-6, 1.98, 1.62)
+    clock = clock_from_edges(time, regular_edges(300e-6), rail)
+    assert measure.shortest_phase(time, clock, rail, 100e-6, 300e-6, 250e-6) > 0.95
+
+
+def test_shortest_phase_needs_a_settled_window():
+    time = np.arange(0.0, 300e-6, 5e-9)
+    rail = np.full_like(time, VDD)
+    clock = clock_from_edges(time, regular_edges(200e-6), rail)
+    with pytest.raises(MeasureError):
+        measure.shortest_phase(time, clock, rail, 100e-6, 300e-6, 250e-6)
+
+
+@pytest.mark.parametrize("frequency_hz", [97e3, 103e3])
+def test_recovery_time_known_answer(frequency_hz):
+    time = np.arange(0.0, 400e-6, 5e-9)
+    rail = np.full_like(time, VDD)
+    clock = clock_from_frequencies(time, [(100e-6, 100e3), (160e-6, frequency_hz), (400e-6 + 1e-9, 100e3)]) * rail
+    settle = measure.recovery_time(time, clock, rail, 100e-6, 400e-6)
+    # the last period off frequency ends at the first rising edge after 160 us
+    assert 55e-6 <= settle <= 72e-6
+
+
+def test_recovery_time_zero_when_undisturbed():
+    time = np.arange(0.0, 400e-6, 5e-9)
+    rail = np.full_like(time, VDD)
+    clock = clock_from_frequencies(time, [(400e-6 + 1e-9, 100e3)]) * rail
+    assert measure.recovery_time(time, clock, rail, 100e-6, 400e-6) == 0.0
+
+
+def test_recovery_time_fails_when_never_settled():
+    time = np.arange(0.0, 400e-6, 5e-9)
+    rail = np.full_like(time, VDD)
+    clock = clock_from_frequencies(time, [(100e-6, 100e3), (380e-6, 90e3), (400e-6 + 1e-9, 100e3)]) * rail
+    with pytest.raises(MeasureError):
+        measure.recovery_time(time, clock, rail, 100e-6, 400e-6)
+
+
+def supply_step_record(folder, segments):
+    time = np.arange(0.0, 800e-6, 5e-9)
+    rail = np.interp(time, [0, 10e-6, 150e-6, 450e-6, 550e-6, 551e-6, 670e-6, 671e-6, 800e-6],
+                     [0, 1.62, 1.62, 1.98, 1.98, 1.62, 1.62, 1.98, 1.98])
+    clock = clock_from_frequencies(time, segments) * rail
+    write_record(folder / "supply_step.txt", time, clock, rail)
+    write_latch(folder, time, clock, rail)
+
+
+@pytest.mark.parametrize("order", [(30e-6, 10e-6), (10e-6, 30e-6)])
+def test_supply_step_reports_the_slower_recovery(tmp_path, capsys, order):
+    # 5% slow for 30 us after one step and for 10 us after the other
+    supply_step_record(tmp_path, [(550e-6, 100e3), (550e-6 + order[0], 95e3), (670e-6, 100e3),
+                                  (670e-6 + order[1], 95e3), (800e-6 + 1e-9, 100e3)])
+    assert post.main(["supply_step", "--dir", str(tmp_path)]) == 0
+    values = figures(capsys)
+    assert values["settle_ramp_us"] == 0
+    assert 30 <= values["settle_us"] <= 42
+    assert values["unexplained_changes"] == 0
+
+
+def test_supply_step_fails_on_a_short_record(tmp_path):
+    time = np.arange(0.0, 700e-6, 5e-9)
+    rail = np.full_like(time, 1.62)
+    clock = clock_from_frequencies(time, [(700e-6 + 1e-9, 100e3)]) * rail
+    write_record(tmp_path / "supply_step.txt", time, clock, rail)
+    write_latch(tmp_path, time, clock, rail)
+    assert post.main(["supply_step", "--dir", str(tmp_path)]) == 1
+
+
+def test_brownout_fails_on_a_missing_record(tmp_path):
+    assert post.main(["brownout", "--dir", str(tmp_path)]) == 1
