@@ -116,8 +116,10 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, side by side: the small ones finish while
-# luatic.toml still runs. Each log records its wall time.
+# luatic.toml still runs. Each log records its wall time. With nothing left
+# in signoff/pending the runs apply the release bars.
 CONFIGS := signoff/core.toml signoff/luatic.toml
+RELEASE := $(if $(shell grep -v '^[[:space:]]*\(\#\|$$\)' signoff/pending),,--release)
 
 signoff: venv
 	mkdir -p build
@@ -125,7 +127,7 @@ signoff: venv
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( start=$$(date +%s); status=0; \
-	    signoff run $$config > build/signoff-run-$$name.log 2>&1 || status=$$?; \
+	    signoff run $$config $(RELEASE) > build/signoff-run-$$name.log 2>&1 || status=$$?; \
 	    echo "sign-off wall time of $$name: $$(( $$(date +%s) - start )) s" >> build/signoff-run-$$name.log; \
 	    exit $$status ) & pids="$$pids $$!"; \
 	done; \
