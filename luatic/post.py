@@ -32,7 +32,9 @@ SLOW_RAMP_END = 1e-3
 OVERRUN_WINDOWS = {"before": (150e-6, 200e-6), "a": (250e-6, 300e-6), "b": (350e-6, 400e-6)}
 # events of bench/supply_step.sp and bench/brownout.sp: phases count from
 # the first time, settling from the second, and the last 50 us before the
-# third give the settled phases and frequency
+# third give the settled phases and frequency. A supply step is judged from
+# its start, a dip and a reset pulse from their release, because RST_N and a
+# supply below the range end the running phase by design.
 SUPPLY_STEP_EVENTS = {
     "ramp": (150e-6, 450e-6, 550e-6),
     "down": (550e-6, 550e-6, 670e-6),
@@ -40,8 +42,8 @@ SUPPLY_STEP_EVENTS = {
 }
 BROWNOUT_EVENTS = {
     "late_reference": (10e-6, 110e-6, 400e-6),
-    "dip":            (400e-6, 422e-6, 650e-6),
-    "reset":          (650e-6, 660e-6, 800e-6),
+    "dip":            (422e-6, 422e-6, 650e-6),
+    "reset":          (660e-6, 660e-6, 800e-6),
 }
 SETTLED_WINDOW = 50e-6
 
