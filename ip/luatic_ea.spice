@@ -10,11 +10,13 @@ XT2    TAIL   IBIAS  TM     VDD sky130_fd_pr__pfet_01v8_lvt w=0.63  l=20   ad=0.
 
 * input pair
 * 300 um2 per side gives 0.89 mV offset sigma (10.89 mV um per device). INN
-* sits on the diode side, so the stage inverts from INN to OUT.
-XP1A   P1     INN    TAIL   VDD sky130_fd_pr__pfet_01v8_lvt w=10    l=15   ad=2.9    as=2.9    pd=20.58 ps=20.58 ; 22 nA on 10/30 is 66 nA/sq, gm/ID near 17 (135 and 7.5 nA/sq at 15 and 20, tt L 16)
-XP1B   MIRROR INN    P1     VDD sky130_fd_pr__pfet_01v8_lvt w=10    l=15   ad=2.9    as=2.9    pd=20.58 ps=20.58
-XP2A   P2     INP    TAIL   VDD sky130_fd_pr__pfet_01v8_lvt w=10    l=15   ad=2.9    as=2.9    pd=20.58 ps=20.58
-XP2B   STAGE1 INP    P2     VDD sky130_fd_pr__pfet_01v8_lvt w=10    l=15   ad=2.9    as=2.9    pd=20.58 ps=20.58
+* sits on the diode side, so the stage inverts from INN to OUT. The pair's
+* own n-well rides on TAIL, so that a supply step does not couple onto SUM
+* through the well.
+XP1A   P1     INN    TAIL   TAIL sky130_fd_pr__pfet_01v8_lvt w=10    l=15   ad=2.9    as=2.9    pd=20.58 ps=20.58 ; 22 nA on 10/30 is 66 nA/sq, gm/ID near 17 (135 and 7.5 nA/sq at 15 and 20, tt L 16)
+XP1B   MIRROR INN    P1     TAIL sky130_fd_pr__pfet_01v8_lvt w=10    l=15   ad=2.9    as=2.9    pd=20.58 ps=20.58
+XP2A   P2     INP    TAIL   TAIL sky130_fd_pr__pfet_01v8_lvt w=10    l=15   ad=2.9    as=2.9    pd=20.58 ps=20.58
+XP2B   STAGE1 INP    P2     TAIL sky130_fd_pr__pfet_01v8_lvt w=10    l=15   ad=2.9    as=2.9    pd=20.58 ps=20.58
 
 * common-gate devices
 * CASB is the low-impedance node that takes the compensation current. The

@@ -51,6 +51,7 @@ TAP_GAP   = 0.30    # tap strip to diffusion
 PITCH     = 0.70    # metal 2 track pitch
 STUB      = 0.26    # metal 1 stub width
 TRUNK     = 0.40    # metal 3 trunk width
+WELL_GAP  = 1.30    # n-well to n-well
 
 # ---------------------------------------------------------------------------
 # Capacitors: name, top plate, bottom plate, w (along x), l (along y)
@@ -79,7 +80,9 @@ def comparator_nmos(side):
     return [
         ("nfet", 0.42, 1,    ["VSS", "DIODE" + side],    ["DIODE" + side]),
         ("nfet", 0.42, 1,    ["STAGE1" + side, "VSS"],   ["DIODE" + side]),
-        ("nfet", 0.42, 0.35, ["VSS", "STAGE2" + side],   ["STAGE1" + side]),
+        0.2,
+        ("nfet_lvt", 0.42, 0.35, ["VSS", "STAGE2" + side], ["STAGE1" + side]),
+        0.2,
         ("nfet", 0.42, 0.15, ["CMP" + side, "VSS"],      ["STAGE2" + side]),
         0.6,
         ("nfet", 0.42, 0.15, ["VSS", ramp],              ["RST" + side]),
@@ -100,6 +103,7 @@ P1A = ("pfet_lvt", 10, 15, ["TAIL", "P1"],     ["SUM"])
 P1B = ("pfet_lvt", 10, 15, ["P1", "MIRROR"],   ["SUM"])
 P2A = ("pfet_lvt", 10, 15, ["TAIL", "P2"],     ["VREF"])
 P2B = ("pfet_lvt", 10, 15, ["P2", "STAGE1"],   ["VREF"])
+ON_TAIL = (P1A, P1B, P2A, P2B)   # the EA input pair, in an n-well of its own tied to TAIL
 
 ROWS = [
     ("n", comparator_nmos("A") + [
@@ -142,11 +146,13 @@ ROWS = [
         ("pfet_lvt", 0.42, 20, ["VDD", "PUB", "DETB"], ["IBIAS"] * 2),
     ]),
     ("p", [
-        ("pfet_lvt", 0.42,  20, ["VDD", "TAILA"],   ["IBIAS"]),
-        ("pfet_lvt", 0.42,  20, ["VDD", "STAGE2A"], ["IBIAS"]),
+        ("pfet_lvt", 0.875, 20, ["VDD", "TAILA"],   ["IBIAS"]),
+        ("pfet_lvt", 0.875, 20, ["TAILA", "VDD"],   ["IBIAS"]),
+        ("pfet_lvt", 0.875, 20, ["VDD", "STAGE2A"], ["IBIAS"]),
         ("pfet_lvt", 0.875, 20, ["VDD", "STARVEA"], ["IBIAS"]),
-        ("pfet_lvt", 0.42,  20, ["VDD", "TAILB"],   ["IBIAS"]),
-        ("pfet_lvt", 0.42,  20, ["VDD", "STAGE2B"], ["IBIAS"]),
+        ("pfet_lvt", 0.875, 20, ["VDD", "TAILB"],   ["IBIAS"]),
+        ("pfet_lvt", 0.875, 20, ["TAILB", "VDD"],   ["IBIAS"]),
+        ("pfet_lvt", 0.875, 20, ["VDD", "STAGE2B"], ["IBIAS"]),
         ("pfet_lvt", 0.875, 20, ["VDD", "STARVEB"], ["IBIAS"]),
     ]),
 ]
@@ -160,7 +166,7 @@ CHANNELS = [
     "ARM XFRA XFRB SMPA SMPB RSTA RSTB VCAS NSA IA NSB IB DETA DETB DIODEA DIODEB STAGE1A STAGE1B STAGE2A STAGE2B"
     " | VSS CASA MIRROR",
     "VCAS MIRROR | VTHO CASB VSS STAGE1",
-    "VCAS MIRROR STAGE1 | STAGE1 VDD TAILA TAILB DIODEA DIODEB STAGE1A STAGE1B MIRROR P1 P2",
+    "VCAS MIRROR STAGE1 | STAGE1 VDD TAILA TAILB DIODEA DIODEB STAGE1A STAGE1B MIRROR P1 P2 TAIL",
     "IA VTH IB VREF SUM | VDD TAIL P1 P2 TAILA TAILB DIODEA DIODEB STAGE1A STAGE1B",
     "IA VTH IB SUM VREF | VDD VCAS STARVEA STARVEB OVR CMPA CMPB",
     "STAGE2A STAGE2B DETA DETB IBIAS | VDD TAIL VTHO DETA DETB",
@@ -169,26 +175,29 @@ CHANNELS = [
 ]
 
 # Metal 3 trunks, x in um. Capacitor nets take theirs from the capacitor
-# placement below; VSS also drops into each bottom plate.
+# placement below; VSS also drops into each bottom plate. Each STAGE1
+# trunk keeps about 2 um to its neighbours, and no two of a comparator's
+# DIODE, STAGE1, STAGE2 and CMP trunks sit side by side. Charge on STAGE1
+# sets the comparator delay, and the drawn coupling had tripled it.
 TRUNKS = {
     "VDD":     [1.6],
-    "DIODEA":  [2.5],
-    "STAGE1A": [3.4],
-    "STAGE2A": [5.5],
-    "CMPA":    [6.4],
-    "TAILA":   [7.3],
-    "OVR":     [8.2],
-    "DETA":    [9.1],
+    "CMPA":    [2.5],
+    "DETA":    [3.4],
+    "STAGE2A": [5.4],
+    "DIODEA":  [6.3],
+    "TAILA":   [7.2],
+    "STAGE1A": [9.1],
     "IA":      [11.0],
-    "NSA":     [14.0],
-    "STAGE1B": [15.0],
-    "DIODEB":  [15.9],
-    "TAILB":   [16.8],
-    "DETB":    [17.7],
-    "IB":      [23.0],
+    "NSA":     [13.93],
+    "DIODEB":  [14.83],
+    "TAILB":   [15.73],
+    "STAGE1B": [18.0],
+    "CMPB":    [23.0],
     "STAGE2B": [29.0],
-    "CMPB":    [30.5],
+    "IB":      [30.5],
     "NSB":     [35.4],
+    "OVR":     [36.5],
+    "DETB":    [38.0],
     "TAIL":    [44.0],
     "P1":      [70.0],
     "P2":      [72.6],
@@ -321,12 +330,13 @@ def capacitor(x, y, w, l, edge):
 # ---------------------------------------------------------------------------
 
 def row(index, top):
-    """Draw row index with its diffusion tops at y = top. Returns its terminals and extent."""
+    """Draw row index with its diffusion tops at y = top. Returns its terminals, its
+    extent and the x span of the n-well on TAIL, if it holds one."""
     kind, items = ROWS[index]
     widest = max(item[1] for item in items if not isinstance(item, float))
     bottom = top - widest
     x = ROW_X
-    terminals, lvt = [], []
+    terminals, lvt, isolated = [], [], []
     for item in items:
         if isinstance(item, float):
             x += item
@@ -334,6 +344,8 @@ def row(index, top):
         device, w, l, nodes, gates = item
         right, found = mos(x, top, w, l, nodes, gates)
         terminals += found
+        if item in ON_TAIL:
+            isolated += [x, right]
         if device.endswith("lvt"):
             if lvt and lvt[-1][1] >= x - 0.5:
                 lvt[-1][1] = right
@@ -349,9 +361,16 @@ def row(index, top):
     for start, end, w in lvt:
         box(LVTN, start - 0.2, top - w - 0.2, end + 0.2, top + 0.2)
 
-    terminals += tap_strip(ROW_X - 1.2, right + 1.2, bottom - TAP_GAP - TAP_H,
-                           "VDD" if kind == "p" else "VSS", kind)
-    return terminals, right + 1.2, bottom - TAP_GAP - TAP_H
+    # taps, split where the EA input pair sits in its own well
+    tap = bottom - TAP_GAP - TAP_H
+    if not isolated:
+        terminals += tap_strip(ROW_X - 1.2, right + 1.2, tap, "VDD" if kind == "p" else "VSS", kind)
+        return terminals, right + 1.2, tap, None
+    start, end = min(isolated) - 1.2, max(isolated) + 1.2
+    assert end >= right + 1.2, "the TAIL well must end its row"
+    terminals += tap_strip(ROW_X - 1.2, start - 1.0 - WELL_GAP, tap, "VDD", kind)
+    terminals += tap_strip(start, end, tap, "TAIL", kind)
+    return terminals, end, tap, (start - 0.5, end + 0.5)
 
 
 # ---------------------------------------------------------------------------
@@ -388,9 +407,9 @@ def transistors():
 
         widest = max(item[1] for item in ROWS[index][1] if not isinstance(item, float))
         top = y + TAP_GAP + TAP_H + TAP_GAP + 0.3 + widest
-        terminals, right, tap = row(index, top)
+        terminals, right, tap, isolated = row(index, top)
         if ROWS[index][0] == "p":
-            wells.append((right, tap, top))
+            wells.append((right, tap, top, isolated))
         stubs = []
         for net, x, start, side in terminals:
             if side == "up":
@@ -405,9 +424,18 @@ def transistors():
             assert (index, *key) in tracks or key[0], f"channel {index}: {key[1]} has no stub"
         y = top + 0.8
 
-    # one n-well over every PMOS row
-    well = min(tap for _, tap, _ in wells) - 0.5
-    box(NWELL, ROW_X - 1.7, well, max(right for right, _, _ in wells) + 0.5, max(top for _, _, top in wells) + 0.5)
+    # n-wells
+    # The EA input pair's well rides on TAIL, so that a supply step does not
+    # reach SUM through the pair's bodies. The VDD well steps around it.
+    well = min(tap for _, tap, _, _ in wells) - 0.5
+    pair = [span for *_, span in wells if span]
+    pair_top = max(top for _, _, top, span in wells if span) + 0.5
+    upper = min(tap for _, tap, _, span in wells if not span) - 0.5
+    assert upper - pair_top >= WELL_GAP, "TAIL well too close to the rows above"
+    pair_left, pair_right = min(a for a, _ in pair), max(b for _, b in pair)
+    box(NWELL, ROW_X - 1.7, upper, max(right for right, *_ in wells) + 0.5, max(top for _, _, top, _ in wells) + 0.5)
+    box(NWELL, ROW_X - 1.7, well, pair_left - WELL_GAP, upper + 1.0)
+    box(NWELL, pair_left, well, pair_right, pair_top)
 
     # every track, with the y it was given
     placed = {}
