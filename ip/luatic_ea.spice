@@ -48,7 +48,9 @@ XB5    VCAS   IBIAS  B4     VDD sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20   ad=0.
 XBD    VCAS   VCAS   VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5   l=20   ad=0.145  as=0.145  pd=1.58  ps=1.58  ; 430 nA/sq, 0.57 V at tt; W 0.42 at L 20 has no ss bin
 
 * output stage
-XLOAD  OUT    IBIAS  VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; 0.48 of the mirror unit, 57 nA at tt
+* A whole mirror unit here moves the output pole up by the phase that the
+* pair's well, now on TAIL, takes from the loop.
+XLOAD  OUT    IBIAS  VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=0.875 l=20   ad=0.2538 as=0.2538 pd=2.33  ps=2.33  ; one 111 nA unit
 XDRV   OUT    STAGE1 VSS    VSS sky130_fd_pr__nfet_01v8     w=0.5   l=2    ad=0.145  as=0.145  pd=1.58  ps=1.58  ; 230 nA/sq lifts STAGE1 to 0.49 to 0.64 V, small gate
 
 * compensation

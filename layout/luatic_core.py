@@ -141,7 +141,7 @@ ROWS = [
     ]),
     ("p", [
         ("pfet_lvt", 0.63, 20, ["VDD", "TM", "TAIL"],  ["IBIAS"] * 2),
-        ("pfet_lvt", 0.42, 20, ["VDD", "VTHO"],        ["IBIAS"]),
+        ("pfet_lvt", 0.875, 20, ["VDD", "VTHO"],       ["IBIAS"]),
         ("pfet_lvt", 0.42, 20, ["VDD", "PUA", "DETA"], ["IBIAS"] * 2),
         ("pfet_lvt", 0.42, 20, ["VDD", "PUB", "DETB"], ["IBIAS"] * 2),
     ]),
@@ -425,17 +425,18 @@ def transistors():
         y = top + 0.8
 
     # n-wells
-    # The EA input pair's well rides on TAIL, so that a supply step does not
-    # reach SUM through the pair's bodies. The VDD well steps around it.
+    # The EA input pair's wells ride on TAIL, so that a supply step does not
+    # reach SUM through the pair's bodies. Each row of the pair has a well of
+    # its own, because the well's junction capacitance on TAIL costs phase
+    # margin. The VDD well steps around them.
     well = min(tap for _, tap, _, _ in wells) - 0.5
-    pair = [span for *_, span in wells if span]
-    pair_top = max(top for _, _, top, span in wells if span) + 0.5
+    pair = [(span, tap, top) for _, tap, top, span in wells if span]
     upper = min(tap for _, tap, _, span in wells if not span) - 0.5
-    assert upper - pair_top >= WELL_GAP, "TAIL well too close to the rows above"
-    pair_left, pair_right = min(a for a, _ in pair), max(b for _, b in pair)
+    assert upper - max(top for *_, top in pair) - 0.5 >= WELL_GAP, "TAIL well too close to the rows above"
     box(NWELL, ROW_X - 1.7, upper, max(right for right, *_ in wells) + 0.5, max(top for _, _, top, _ in wells) + 0.5)
-    box(NWELL, ROW_X - 1.7, well, pair_left - WELL_GAP, upper + 1.0)
-    box(NWELL, pair_left, well, pair_right, pair_top)
+    box(NWELL, ROW_X - 1.7, well, min(span[0] for span, *_ in pair) - WELL_GAP, upper + 1.0)
+    for (left, right), tap, top in pair:
+        box(NWELL, left, tap - 0.5, right, top + 0.5)
 
     # every track, with the y it was given
     placed = {}
