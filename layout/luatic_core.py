@@ -103,7 +103,7 @@ P1A = ("pfet_lvt", 10, 15, ["TAIL", "P1"],     ["SUM"])
 P1B = ("pfet_lvt", 10, 15, ["P1", "MIRROR"],   ["SUM"])
 P2A = ("pfet_lvt", 10, 15, ["TAIL", "P2"],     ["VREF"])
 P2B = ("pfet_lvt", 10, 15, ["P2", "STAGE1"],   ["VREF"])
-ON_TAIL = (P1A, P1B, P2A, P2B)   # the EA input pair, in an n-well of its own tied to TAIL
+ON_TAIL = (P1A, P1B, P2A, P2B)   # the EA input pair, in n-wells of its own tied to TAIL
 
 ROWS = [
     ("n", comparator_nmos("A") + [
@@ -178,7 +178,7 @@ CHANNELS = [
 # placement below; VSS also drops into each bottom plate. Each STAGE1
 # trunk keeps about 2 um to its neighbours, and no two of a comparator's
 # DIODE, STAGE1, STAGE2 and CMP trunks sit side by side. Charge on STAGE1
-# sets the comparator delay, and the drawn coupling had tripled it.
+# sets the comparator delay, and the drawn coupling had nearly doubled it.
 TRUNKS = {
     "VDD":     [1.6],
     "CMPA":    [2.5],
