@@ -32,6 +32,10 @@ rt3 t3s trim3 1k
 rt4 t4s trim4 1k
 rt5 t5s trim5 1k
 
+* reset released, logic high at the macro supply
+ersn rsts 0 vdd 0 1
+rrsn rsts rst_n 1k
+
 * macro and clock load
-xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 clk luatic
+xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 rst_n clk luatic
 cclk clk 0 200f

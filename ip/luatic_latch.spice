@@ -102,15 +102,15 @@ XPO Y SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 * while HOLD is high. The copy current is steered to VSS whenever it is not
 * charging, so the copies stay in saturation and never kick the IBIAS line.
 * Past the threshold RAMP is pulled to VDD, which leaves the detector idle.
-.subckt luatic_latch_timer HOLD FEED RAMP EXPIRED RUNNING VDD VSS wreset=0.42 lreset=0.15
+.subckt luatic_latch_timer HOLD FEED RAMP EXPIRED RUNNING VDD VSS
 XCG HOLD EXPIRED CHARGE VDD VSS luatic_latch_nor2
 XDG CHARGE DUMP VDD VSS luatic_latch_inv
 * steering switches, nfet L 0.15 leaks 44 pA/um (ff)
 XSC RAMP CHARGE FEED VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSD VSS  DUMP   FEED VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reset, sized by the instance
-XRS RAMP HOLD   VSS  VSS sky130_fd_pr__nfet_01v8 w={wreset} l={lreset} ad={0.29*wreset} as={0.29*wreset} pd={2*wreset+0.58} ps={2*wreset+0.58}
+* reset
+XRS RAMP HOLD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold near the nfet VGS at 1.5 uA/sq, 0.68 V (tt)
 XND DONE_N RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -177,8 +177,8 @@ XOU  LOW_N HIGH_N OUTSIDE VDD VSS luatic_latch_nand2
 * Latch, phases and drivers
 * ----------------------------------------------------------------------------
 
-.subckt luatic_latch VDD VSS CMPA CMPB INIT OVR IBIAS VREF VTH RSTA RSTB SMPA SMPB
-+ XFRA XFRB ARM CLK
+.subckt luatic_latch VDD VSS CMPA CMPB INIT OVR RST_N IBIAS VREF VTH RSTA RSTB
++ SMPA SMPB XFRA XFRB ARM CLK
 
 * arm request
 * L 2 and L 1 keep the crossing current of slow INIT and OVR edges under
@@ -187,8 +187,13 @@ XNI1 REQ_N INIT  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.121
 XNO1 REQ_N OVR   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPI1 REQ_S INIT  VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPO1 REQ_N OVR   REQ_S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNR2 REQ   REQ_N VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RST_N low also requests ARM. The stacked pull-down at twice the width
+* matches a single 0.42/1, so the INIT and OVR trip point does not move.
+XNR2 REQ   REQ_N REQ_M VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNR3 REQ_M RST_N VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPR2 REQ   REQ_N VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPR3 REQ   RST_N VDD   VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIR3 REQ REQ_QUIET VDD VSS luatic_latch_inv
 
 * arm hold timer
@@ -200,26 +205,21 @@ XHS4 HOLD_FEED IBIAS HS3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 a
 * 128 fF MIM at 2.0 fF/um2, 7.5 us to the detector threshold (tt)
 XHC HOLD_RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* After an overrun the timer runs only while VTH is inside the settling
-* window, and starts again each time VTH leaves it. An ARM that saw INIT
-* (power-up, or a bias that dropped out) runs the timer from the request
-* alone: the amplifier starts cold, VTH enters the window only 33 us (tt)
-* to 48 us (ss_cold) after the supply ramp starts, and the first edge would
-* come after 50 us. Once the timer has expired the window is ignored, so
-* that the detector switching off as ARM falls can never restart it.
+* After an overrun or a reset the timer runs only while VTH is inside the
+* settling window, and starts again each time VTH leaves it. An ARM that
+* saw INIT (power-up, or a bias that dropped out) runs the timer from the
+* request alone: the amplifier starts cold, VTH enters the window only
+* 33 us (tt) to 48 us (ss_cold) after the supply ramp starts, and the first
+* edge would come after 50 us. Once the timer has expired the window is
+* ignored, so that the detector switching off as ARM falls can never
+* restart it.
 XIS1 INIT      INIT_SEEN   INIT_SEEN_N VDD VSS luatic_latch_nor2
 XIS2 ARM_N     INIT_SEEN_N INIT_SEEN   VDD VSS luatic_latch_nor2
 XWIN VTH VREF IBIAS ARM ARM_N OUTSIDE VDD VSS luatic_latch_window
 XWON INIT_SEEN HOLD_DONE   WINDOW_ON   VDD VSS luatic_latch_nor2
 XHA  WINDOW_ON OUTSIDE     REQ HOLD_N  VDD VSS luatic_latch_aoi21
 XHI  HOLD_N    HOLD                    VDD VSS luatic_latch_inv
-* The hold timer resets through one 0.5/20 (about 6 uA), so its ramp needs
-* tens of ns to fall. With the 0.42/0.15 reset of the one-shots the hold
-* loop (ARM powers the window, the window holds HOLD while VTH is out, HOLD
-* resets the timer, the reset timer holds ARM) had a second solution that an
-* 8 ns solver step reached in one Newton solve at a comparator edge, and ARM
-* rose with no request (osc at tt, one of 30 mismatch samples).
-XHT HOLD HOLD_FEED HOLD_RAMP HOLD_DONE HOLD_PENDING VDD VSS luatic_latch_timer wreset=0.5 lreset=20
+XHT HOLD HOLD_FEED HOLD_RAMP HOLD_DONE HOLD_PENDING VDD VSS luatic_latch_timer
 
 * arm
 XAND REQ_QUIET HOLD_DONE ARM_SET VDD VSS luatic_latch_nand2
@@ -230,9 +230,10 @@ XAI2 ARM_N ARM VDD VSS luatic_latch_drv
 XLA CMPA ARM_N LB LA VDD VSS luatic_latch_aoi21
 XLB CMPB ARM LA LB VDD VSS luatic_latch_nor3
 * 50 fF MIM on each latch node (5 by 5 um at 2.0 fF/um2). With only the few
-* fF of its gates the latch resolved far within one solver step of 5 ns to
-* 20 ns, so a step taken across a one-shot edge left its state to the Newton
-* iteration, which flipped it with its inputs at the rails.
+* fF of its gates the latch resolves far inside one solver step, and a step
+* taken across a one-shot edge can land on the other latch state with its
+* inputs at the rails. A tighter truncation error (trtol 1 to 3) without
+* the load still gave such changes.
 XCLA LA VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCLB LB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XQA1 LA   QA_N VDD VSS luatic_latch_inv
