@@ -32,9 +32,11 @@ rt3 t3s trim3 1k
 rt4 t4s trim4 1k
 rt5 t5s trim5 1k
 
-* reset released, logic high at the macro supply
-ersn rsts 0 vdd 0 1
-rrsn rsts rst_n 1k
+* reset, logic high at the macro supply while the control source vreset is
+* at 1; a deck that pulses RST_N alters its pwl
+vreset resetc 0 pwl(0 1 1 1)
+brsn   rsts   0 v = v(vdd) * v(resetc)
+rrsn   rsts   rst_n 1k
 
 * macro and clock load
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 rst_n clk luatic

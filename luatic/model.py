@@ -318,8 +318,12 @@ def latch_deck(header, netlist, vdd):
     text = head(header, netlist, "latch delays from a comparator edge")
     text += RAMP_SUPPLY + SOURCES.format(ref="pwl(0 0 10u 0.5)") + BIAS
     text += f"""
-xlatch  vdd 0 cmpa cmpb init ovr ibias vref vth rsta rstb smpa smpb xfra xfrb arm clk
+xlatch  vdd 0 cmpa cmpb init ovr rst_n ibias vref vth rsta rstb smpa smpb xfra xfrb arm clk
 +       luatic_latch
+
+* reset released, logic high at the supply
+ersn    rsts    0       vdd 0 1
+rrsn    rsts    rst_n   1k
 
 * threshold inside the ARM window, no overrun
 vths    vths    0       pwl(0 0 10u 0.5)
