@@ -42,12 +42,12 @@ XNB3   NB2  MID   NB3  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=20 ad=0.145  as=
 XNB4   NB3  MID   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=20 ad=0.145  as=0.145  pd=1.58 ps=1.58
 
 * compensation
-* 2 x 0.48 pF sets the loop crossover near 45 kHz for 69 deg or more. The
-* capacitance is split between the rails so that OUT starts near its working
-* point after a fast supply ramp. Tied to VSS alone, OUT starts at 0 V and
-* the 57 nA tail needs some 20 us to slew it up.
+* 2 x 0.48 pF sets the loop crossover near 45 kHz for 69 deg or more. Both
+* halves return to VSS, because a half on VDD moved OUT with every supply
+* step (TOP 0.50 V to 0.63 V for 5 us on a 1 us step at tt). The start-up
+* speed it gave comes from the gate pre-charge in luatic_vi_stage.
 XCC1   VSS  OUT   sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-XCC2   VDD  OUT   sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+XCC2   VSS  OUT   sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 .ends luatic_vi_amp
 
@@ -114,13 +114,31 @@ XW2    W1    VREF  W2    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 
 XW3    W2    VREF  W3    VSS sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145  as=0.145  pd=1.58 ps=1.58
 XW4    W3    VREF  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145  as=0.145  pd=1.58 ps=1.58
 
+* reference detector
+* VLOW is pulled up by 0.06 of the mirror unit (7 nA at tt) and pulled down
+* by VREF on XVD, so VOK is low while VREF is absent and holds INIT high
+XV1    V1    IBIAS VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XV2    V2    IBIAS V1    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XV3    V3    IBIAS V2    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XV4    V4    IBIAS V3    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XV5    V5    IBIAS V4    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XV6    V6    IBIAS V5    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XV7    V7    IBIAS V6    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XV8    VLOW  IBIAS V7    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XVD    VLOW  VREF  VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+XOP    VOK   VLOW  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON    VOK   VLOW  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ready logic
 XIP1   ARMED SENSE VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; under 1 pA/um off at ff
 XIN1   ARMED SENSE VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, SENSE idles near 0.5 V
 XIP2   READY ARMED VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; table inverter, FO4 132 ps
 XIN2   READY ARMED VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* INIT is asserted while the bias is not ready or VREF is absent
 XIP3   INIT  READY VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives 20 fF
-XIN3   INIT  READY VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIP4   INIT  VOK   VDD   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN3   INIT  READY IN3   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIN4   IN3   VOK   VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * start-up
 * XKR sinks 2.9 to 3.3 uA (VGS = VDD on 0.5/20) and XK, 23 mirror units on a
@@ -135,6 +153,17 @@ XNP2   KICK  READY KN    VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436
 XNN1   KICK  KX    VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNN2   KICK  READY VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSU    IBIAS KICK  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 25 to 40 uA peak, 6 pA/um off at ff
+
+* gate pre-charge
+* While ARMED, two 0.5 MOhm strips hold GATE at VDD/2, near its 0.77 to
+* 0.99 V working point, for 1.6 to 2 uA. A divider rather than a capacitor,
+* so that no supply step reaches GATE once the switches open. res_xhigh_po
+* is not used here because its model, left floating between two open
+* switches, took the loop gain to -32 dB in the AC run at ss_cold.
+XGP    GP    READY VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGRP   GP    GATE  VSS   sky130_fd_pr__res_high_po  w=0.35 l=500
+XGRN   GATE  GN    VSS   sky130_fd_pr__res_high_po  w=0.35 l=500
+XGN    GN    ARMED VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire estimates
 CWG    GATE  VSS 10f ; wire estimate, amplifier to follower
