@@ -116,7 +116,8 @@ XW4    W3    VREF  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 
 
 * reference detector
 * VLOW is pulled up by 0.06 of the mirror unit (7 nA at tt) and pulled down
-* by VREF on XVD, so VOK is low while VREF is absent and holds INIT high
+* by VREF on XVD, so VOK is low while VREF is absent and holds INIT high.
+* VOK falls at VREF 0.12, 0.25 and 0.36 V (ff_hot, tt, ss_cold).
 XV1    V1    IBIAS VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XV2    V2    IBIAS V1    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XV3    V3    IBIAS V2    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -125,7 +126,7 @@ XV5    V5    IBIAS V4    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218
 XV6    V6    IBIAS V5    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XV7    V7    IBIAS V6    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XV8    VLOW  IBIAS V7    VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XVD    VLOW  VREF  VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29   as=0.29   pd=2.58 ps=2.58
+XVD    VLOW  VREF  VSS   VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58
 XOP    VOK   VLOW  VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XON    VOK   VLOW  VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
