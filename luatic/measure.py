@@ -188,8 +188,9 @@ def unexplained_changes(time, clock, supply, cmpa, cmpb, arm, before=200e-9, aft
     because the latch resets the ramp before the comparator output reaches
     the rail (0.97 V at 1.98 V seen at ff and 105 C), so the cause level sits
     well below the latch threshold.  Edges count from the moment the supply
-    first reaches settled_share of its final value; clock edges are crossings
-    of half the supply at that instant, so a supply step moves the levels.
+    first reaches settled_share of its final value; clock edges are the
+    transitions of clock_edges, against the supply at each instant, so a
+    supply step moves the levels.
     """
     vectors = (clock, supply, cmpa, cmpb, arm)
     if any(len(vector) != len(time) for vector in vectors):
@@ -201,9 +202,7 @@ def unexplained_changes(time, clock, supply, cmpa, cmpb, arm, before=200e-9, aft
     if len(reached) == 0:
         raise MeasureError("supply never reaches its settled level")
     settled = time[reached[0]]
-    half = supply / 2
-    rises = crossings(time, clock - half, 0.0, 1)
-    falls = crossings(time, clock - half, 0.0, -1)
+    rises, falls = clock_edges(time, clock, supply)
     rises = rises[rises >= settled]
     falls = falls[falls >= settled]
     if len(rises) + len(falls) < 2:
@@ -220,10 +219,24 @@ def unexplained_changes(time, clock, supply, cmpa, cmpb, arm, before=200e-9, aft
     return count
 
 
-def clock_edges(time, clock, supply):
-    """Rising and falling crossings of the clock through half the supply at each instant."""
-    level = clock - supply / 2
-    return crossings(time, level, 0.0, 1), crossings(time, level, 0.0, -1)
+def clock_edges(time, clock, supply, low=0.4, high=0.6):
+    """Rising and falling clock transitions against the supply at each instant.
+
+    A rise is the crossing of high times the supply after the clock was
+    last below low times it, and a fall the crossing of low after it was
+    last above high, so a slow edge that wobbles about half the supply
+    with the supply's own ripple gives one transition, not three.
+    """
+    ups = crossings(time, clock - high * supply, 0.0, 1)
+    downs = crossings(time, clock - low * supply, 0.0, -1)
+    events = sorted([(moment, 1) for moment in ups] + [(moment, -1) for moment in downs])
+    state = 1 if clock[0] > supply[0] / 2 else -1
+    rises, falls = [], []
+    for moment, direction in events:
+        if direction != state:
+            (rises if direction > 0 else falls).append(moment)
+            state = direction
+    return np.array(rises), np.array(falls)
 
 
 def shortest_phase(time, clock, supply, start, stop, settled_from):

@@ -708,3 +708,16 @@ def test_supply_step_fails_on_a_short_record(tmp_path):
 
 def test_brownout_fails_on_a_missing_record(tmp_path):
     assert post.main(["brownout", "--dir", str(tmp_path)]) == 1
+
+
+def test_a_wobble_at_half_supply_is_one_edge():
+    time, clock, supply, cmpa, cmpb, arm = latch_waves()
+    # a slow rise held at half the supply for 20 ns while the supply ripples
+    # by 2 mV, as an edge under ARM does, crosses half the supply three times
+    moment = measure.crossings(time, clock, VDD / 2, 1)[10]
+    inside = (time > moment) & (time < moment + 20e-9)
+    clock = np.where(inside, VDD / 2, clock)
+    supply = np.where(inside, VDD + 2e-3 * np.sin(time * 2e9), supply)
+    rises, falls = measure.clock_edges(time, clock, supply)
+    assert len(rises) == 28 and len(falls) == 28
+    assert measure.unexplained_changes(time, clock, supply, cmpa, cmpb, arm) == 0
