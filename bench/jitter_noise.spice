@@ -106,9 +106,13 @@ covr3   ovr3    0       5f
 
 * The converter also has its zero-current state, and the resistor model
 * overflows far from 0.5 V at ss_cold, so Newton starts from the bias lines,
-* the string tops and the threshold near their working points.
+* the string tops and the threshold near their working points. The EA, with
+* its input pair's wells on its tail, also has a railed state at ss_cold, so
+* its tail and first stage start near theirs too (named as in the flat
+* extraction of the core).
 .nodeset v(ibias)={vdd-0.75} v(ibias2)={vdd-0.75} v(ibias3)={vdd-0.75}
 + v(xvi.top)=0.5 v(xvi2.top)=0.5 v(xvi3.top)=0.5 v(vth3)=0.5 v(xcore3.sum)=0.5
++ v(xcore3.xea_tail)=1.1 v(xcore3.xea_stage1)=0.55 v(xcore3.xea_mirror)=0.55
 
 * ----------------------------------------------------------------------------
 * Resistor noise check

@@ -21,7 +21,7 @@ module model_tb;
     .TRIM  (trim),
     .TEST  (1'b0),
     .GATE  (1'b0),
-    .RST_N (1'b0),
+    .RST_N (1'b1),
     .CLK   (clk),
     .SOUT  (sout)
   );

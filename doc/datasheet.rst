@@ -42,7 +42,7 @@ The block diagram below shows the signal path.
           +-------+----------------+------------------------+----+
              CMPA |            CMPB|   ^ RST/SMP/XFR, ARM   | OVR
           +-------v----------------v---+--------------------v----+
-          | luatic_latch  NOR SR latch, non-overlap, transfer     |
+  RST_N --> luatic_latch  NOR SR latch, non-overlap, transfer     |
           |               one-shot, ARM hold with VTH window, CLK |---> CLK
           +-------------------------------------------------------+
                                                          |
@@ -53,8 +53,9 @@ in every part of its trim string, so the positive temperature coefficient
 of res_high_po takes out about half of the negative one of res_xhigh_po
 (section 6). At power-up the bias-ready signal INIT raises ARM, which
 closes both reset switches, shorts the integrating capacitor CINT so that
-the EA is a follower with VTH at VREF, and holds the latch in phase A.
-ARM also rises when a ramp climbs past about 1 V without a latch edge
+the EA is a follower with VTH at VREF, and holds the latch in phase A with
+CLK high. INIT stays high while VREF is absent. ARM also rises while RST_N
+is low and when a ramp climbs past about 1 V without a latch edge
 (overrun), and it is held after its cause clears until VTH has stayed
 within about 60 mV of VREF for 7.5 us.
 
@@ -95,15 +96,17 @@ The macro has the pins below. Levels are referred to VSS.
      - tester gate clock, 200 Hz to one tenth of the CLK frequency
    * - RST_N
      - input
-     - asynchronous reset of the test logic, active low, from the chip's POR
+     - asynchronous reset, active low, from the chip's POR or brown-out
+       detector: clears the test logic and holds the oscillator under ARM
    * - SOUT
      - output
      - serial count of the test logic, low at rest
 
-The transistor netlist (``ip/luatic.spice``) holds the analog pins. The test
-pins belong to the test logic (``rtl/luatic_test.sv``), which is synthesised
-and routed as a block of its own and joins the oscillator in the macro's
-SystemVerilog view (``model/luatic.sv``).
+The transistor netlist (``ip/luatic.spice``) holds the analog pins and
+RST_N. The test pins belong to the test logic (``rtl/luatic_test.sv``),
+which is synthesised and routed as a block of its own and joins the
+oscillator in the macro's SystemVerilog view (``model/luatic.sv``). RST_N
+reaches both.
 
 3. Operating conditions
 =======================

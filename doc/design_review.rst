@@ -249,7 +249,127 @@ that covers each.
      - .ci/run calls ``make check`` alone, on a fresh clone with an empty
        HOME.
 
-4. Kit hazards found in design
+4. Review of the signed-off core
+================================
+
+The drawn core and the model were read again with their waveforms and
+short stress runs (supply steps and ramps, a brown-out, a late reference,
+a trim change), and the plan was revised for the solver setting, supply
+events, RST_N, the drawn macro and the spread mode. The findings are below
+with the fix taken and the run that covers each. R24 to R27 and R29 to
+R31 belong to the drawing of the whole macro, and R32 to the spread mode,
+so they stay open until those parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - Mismatch samples of osc at tt had phases cut short in one solver
+       step at the end of a transfer pulse, with the latch's inputs at
+       their rails.
+     - high
+     - trtol 2 in the [spice] options of every configuration. Without the
+       50 fF on the latch nodes no setting tried (trtol 1 to 3, reltol
+       1e-4, chgtol 1e-16, newtrunc, itl4) removed the changes, so the
+       50 fF stays and is listed in ``signoff/pending``. The slow reset of
+       the ARM hold timer is gone.
+     - Row osc_unexplained_changes_mismatch over the 30 samples; every
+       transient bench's count; design failures, section 3.13; the
+       tolerance runs of section 3.16.
+   * - R19
+     - The EA input pair's n-well on VDD coupled a supply step onto SUM
+       and cut three half periods short.
+     - high
+     - The pair's bodies on TAIL, in n-wells of their own (one a row).
+     - Bench supply_step at every corner: rows supply_step_phases,
+       supply_step_settling and supply_step_unexplained_changes.
+   * - R20
+     - Half of the V-I compensation returned to VDD, so a supply step
+       moved TOP by 26%.
+     - medium
+     - Both halves on VSS; GATE held at VDD/2 by a switched res_high_po
+       divider while ARMED restores the start-up speed.
+     - Row bias_startup at every corner; bench supply_step.
+   * - R21
+     - INIT chattered in a dip to 1.0 V and released with VREF absent.
+     - high
+     - RST_N reaches the latch and holds ARM; INIT is also high while VREF
+       is absent. The bias sense node has no hysteresis yet (design
+       failures, section 2.11).
+     - Bench brownout at every corner: rows brownout_phases,
+       brownout_settling, brownout_unexplained_changes,
+       brownout_reset_arm; row logic_reset_hold for the model.
+   * - R22
+     - The comparator delay put VTH 64 mV below VREF, so overrun_recovery
+       missed.
+     - medium
+     - Comparator tails of two mirror units and an lvt gain device, with
+       the STAGE1 trunks kept apart.
+     - Row overrun_recovery at every corner; row supply_current.
+   * - R23
+     - ea_loop found no operating point at two crossing corners.
+     - low
+     - The loop benches start Newton from a 250 us settling transient of
+       the macro's own power-up.
+     - ea_loop in ``make crossings``; rows ea_phase_margin and
+       core_ea_phase_margin.
+   * - R24
+     - No guard rings in the core, and tap strips reach metal only at
+       their ends.
+     - medium
+     - Open: part of the drawn macro.
+     - DRC and LVS of every drawn block, once drawn.
+   * - R25
+     - No fill-blocking shapes over the matched groups and capacitors.
+     - medium
+     - Open: part of the drawn macro.
+     - The layout plots and DRC of the drawn macro, once drawn.
+   * - R26
+     - The ramp exits are balanced by padding.
+     - low
+     - Open: part of the drawn macro.
+     - Extracted IA and IB capacitance; duty_cycle.
+   * - R27
+     - The core's ports are labels inside the block, without antenna
+       diodes.
+     - low
+     - Open: part of the drawn macro.
+     - The LEF check of the macro's configuration and the antenna bench,
+       once built.
+   * - R28
+     - The sign-off's CPU time with a tighter truncation setting.
+     - high
+     - The configurations run side by side, the longest own benches' rows
+       come first, and each log gives its wall time.
+     - ``build/signoff-run-*.log`` of CI.
+   * - R29
+     - A LEF of the assembled macro would miss the test logic's pins.
+     - high
+     - Open: part of the drawn macro.
+     - The macro's LEF check, once built.
+   * - R30
+     - The spread depth depends on the trim code.
+     - medium
+     - Open: part of the spread mode.
+     - The spread bench, once built.
+   * - R31
+     - The trim search's probes name no net of a flat extraction.
+     - medium
+     - Open: part of the drawn macro.
+     - macro_trimmed_frequency, once built.
+   * - R32
+     - The ramp copies follow a step of R through the IBIAS pole.
+     - medium
+     - Open: part of the spread mode.
+     - The spread bench's period comparison, once built.
+
+5. Kit hazards found in design
 ==============================
 
 The sizing tables showed that short pfet_01v8_lvt devices leak heavily at

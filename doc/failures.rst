@@ -207,6 +207,114 @@ lengths of both resistor kinds by 0.949), which gave 99.97 kHz at tt.
 Runs: ``signoff sim signoff/luatic.toml osc --corner tt`` and ``trim
 --corner ss_cold`` with the core's layout key set.
 
+2.9 Supply steps coupled onto SUM through the EA well
+-----------------------------------------------------
+
+The EA input pair had its n-well on VDD, shared with every other PMOS of
+the core. A 1.62 V to 1.98 V step in 1 us coupled through the well onto
+SUM, and the new ``supply_step`` bench on the drawn core read a shortest
+phase of 0.394 of the settled median after the step up and 73.3 us to
+settle after the step down at tt (limits 0.6 and 50 us). A scratch copy of
+``osc`` with the same step showed VTH falling to 0.088 V. The pair's
+bodies now sit on TAIL, in n-wells of their own. One well round both rows
+put 147 fF on TAIL and took the EA margin at ff_hot to 59.86 deg (limit
+60 deg). Zeroing the well capacitance in a copy of the extracted netlist
+gave 65.19 deg, 100 fF gave 61.47 deg, CC at 10.5 um gave 60.47 deg and
+the EA tail at one mirror unit 60.12 deg. A well for each row (103 fF on
+TAIL) with the EA output load at one mirror unit gave 62.08 deg, which
+is kept. After the change SUM stayed within 4 mV of its normal ripple on
+the same step, and the shortest phase was 0.94 (tt) and 0.955 (ff_hot) of
+the median. Runs: ``signoff sim signoff/luatic.toml supply_step`` and
+``ea_loop`` at tt and ff_hot; scratch copies of ``osc`` with a supply step
+and of the extracted ``ea_loop`` deck.
+
+2.10 V-I compensation returned to VDD
+-------------------------------------
+
+Half of the V-I amplifier's compensation (0.48 pF) returned to VDD, so a
+1 us supply step moved the follower gate and TOP went from 0.500 V to
+0.632 V for about 5 us at tt. With both halves on VSS the fast-ramp
+bias start-up read 42.5 us at tt (limit 40 us), because GATE then slews
+from 0 V at 57 nA into 1 pF. Attempts at a start-up aid while ARMED:
+
+- A stack of three or four nfet_01v8_lvt diodes driving an NMOS puller on
+  GATE: 19.3, 24.8 and 31.5 us at tt, ss_cold and ff_hot. The stack moves
+  with four thresholds and GATE with one, 0.135 V high at tt and 0.07 V low
+  at ff_hot. Dropped.
+- A boost amplifier while ARMED, in several variants: 19.3 to 28.4 us, but
+  it leaked about 4 nA onto GATE at ff_hot, opened a 1.5 uA path from TOP
+  into SENSE (48.5 us on the slow ramp at tt), let TOP overshoot to 0.57 V
+  to 0.61 V, and left vi_loop without an operating point at every corner.
+  Dropped.
+- A res_xhigh_po divider: vi_loop read -32 dB of loop gain at DC at
+  ss_cold, because the model misbehaves in AC between two open switches.
+- A res_high_po divider of two 0.35/500 strips, switched by READY and
+  ARMED, holding GATE at VDD/2 while ARMED for 1.6 to 2 uA: 27.7, 16.3 and
+  27.9 us at tt, ss_cold and ff_hot, kept. At l = 400 um the operating
+  point of vi_start converged to TOP = 10 V at ss_cold; 300 um and 500 um
+  were clean.
+
+With both halves on VSS, TOP still moves by +6.5% and -4.6% at the steps
+and by -1% 5 us after the step down. The same deck without the pre-charge
+gives the same figures, which points at the V-I amplifier's input pair,
+whose bodies stay on VDD. Runs: ``signoff sim signoff/luatic.toml
+vi_start`` and ``vi_loop`` at each corner; a scratch deck of luatic_vi
+alone with the supply step.
+
+2.11 INIT with a late reference and a supply dip
+------------------------------------------------
+
+INIT checked only the bias current against VREF/R. In a dip of VDD to
+1.0 V for 20 us at ff_hot the original INIT rose six times and a 1.18 us
+half period (30% of the median) followed. INIT is now also high while VREF
+is below 0.12 V (ff_hot) to 0.36 V (ss_cold), sensed by an nfet_01v8_lvt
+on VREF against 0.06 of a mirror unit (7 nA at tt). With it, ARM held from
+power-up until VREF had arrived at 110 us, and the first phases after it
+were long, never short. Hysteresis on the bias sense node was tried as a
+Schmitt inverter and with VREF folded into ARMED: every version left
+vi_loop without an operating point or on a false one (TOP at -0.95 V,
+0.10 V or 0.37 V), so the detector was moved to INIT alone and SENSE has no
+hysteresis yet. INIT still toggles a few times while VREF ramps in, under
+one ARM pulse, and does not rise at all in the dip to 1.0 V, where the bias
+detector still counts the bias as ready. Runs: scratch decks of the whole
+macro from ``osc`` run folders at tt and ff_hot with VREF held at 0 V until
+100 us and with the dip; ``signoff sim signoff/luatic.toml slow_ramp`` at
+ff_hot and ``startup`` at tt.
+
+2.12 Comparator delay and the threshold offset
+----------------------------------------------
+
+On the drawn core VTH worked 65 mV to 68 mV below VREF, so after an
+overrun the loop walked VTH back over some ten half periods and
+overrun_recovery read 1.72% at tt and 4.21% at ss_cold (limit 1%). A
+comparator bench with the drawn wiring capacitances gave 0.76 us of delay
+at tt, 0.12 us without the wiring; the coupling between DIODE and STAGE1
+alone cost 0.22 us. Two-unit tails with an lvt gain device gave 0.234 us,
+and three units 0.085 us for about 0.25 uA more. Two units are kept. The
+first drawing of them left offsets of -7.4, -8.3 and -6.3 mV and overrun
+deviations of 0.35%, 0.49% and 0.06%. Spacing the STAGE1 trunks and moving
+DETA, DETB and OVR together put 17.9 fF between DETA and DETB, and the
+ramp-B overrun at ss_cold read 1.79% at trtol 2 and 0.27% at trtol 1: VTH
+passed through the settling window on the follower's way up to 0.867 V and
+the hold released at 0.458 V. DETA went back to its place, and the offsets
+are now -3.2, -5.5 and -0.8 mV with overrun deviations of 0.065%, 0.157%
+and 0.022%. Runs: ``signoff sim signoff/luatic.toml overrun`` and ``osc``
+at each corner on the drawn core; a comparator-only deck with the drawn
+wiring capacitances.
+
+2.13 RST_N into the analog macro
+--------------------------------
+
+RST_N was on the test logic alone. It now enters the phase latch's ARM
+request beside INIT and OVR through a NAND whose stacked pull-down is twice
+as wide, so the INIT and OVR trip point does not move. After RST_N rises
+the hold runs as after an overrun. With RST_N low for 10 us while running,
+VTH was at VREF at the release (0.4991 V, 0.4991 V, 0.4987 V), ARM ended
+4.8 us to 8.6 us after it, and no phase afterwards was short. The phase
+running when RST_N falls ends at once (1.0 us to 1.7 us long), as the
+asynchronous reset forces phase A. Runs: scratch copies of ``osc`` at each
+corner with RST_N pulsed.
+
 3. Benches and measurements
 ===========================
 
@@ -488,6 +596,75 @@ ends 250 us after its 1 ms ramp, where a settling time of up to about
 either measure without a figure, which fails its row. The ramp-copy fault
 is caught by a new row of vi_start, the match of the two ramp copies
 (4 s a run), in place of typical_frequency.
+
+3.13 Latch changes settled by the solver
+----------------------------------------
+
+The sign-off on the drawn core had two mismatch samples of ``osc`` at tt
+with phases cut short, each at the end of a transfer pulse. Saving the
+latch and one-shot nodes of one of them without the 50 fF on the latch
+nodes (sample 8, trtol 2) showed the running one-shot's DONE_N falling
+through 1.384 V as its snap began at 57.14312 us. The next accepted step,
+3.58 ns later, held the latch in its other state (LA 0.010 V, LB 1.688 V)
+and the one-shot reset by it, with CMPA, CMPB and ARM at 0 V and VDD at
+1.7999 V at both ends of the step. Nothing in the circuit drives the latch
+there. Both states solve the step's equations, because the latch nodes
+carry only a few fF and resolve in well under a nanosecond, so the cause is
+the solver's, and the runs below looked for a setting that removes it.
+Without the 50 fF, at osc and tt:
+
+- trtol 2: 4 changes in 30 mismatch samples (samples 8, 19 twice, 28).
+- trtol 1: one change in sample 28, and 2 in 1 ms of the osc deck at
+  ss_cold with VREF at 0.45 V, where the first cut changed every 90 us.
+- trtol 3: one change in that deck.
+- trtol 2 with chgtol 1e-16, so that the error control sees femtofarad
+  nodes: sample 19 still changed once; samples 8 and 28 and the VREF deck
+  were clean.
+- trtol 2 with reltol 1e-4: sample 19 changed once, at 2.2 times the run
+  time.
+- trtol 2 with newtrunc: samples 8 and 19 changed once and twice.
+- trtol 2 with itl4 5 and 3, so that a hard step is cut: samples 8 and 19
+  changed once and twice.
+
+With the 50 fF and trtol 2, all 30 samples, the VREF deck, overrun and
+RST_N runs were clean. The 50 fF therefore stays, a load for the solver
+with no circuit reason of its own, and the case is listed in
+``signoff/pending``. The slow reset of the ARM hold timer (section 2.7) was
+taken out: no ARM without a request came in 30 samples at trtol 2, 14 at
+trtol 1, or the overrun and RST_N runs. trtol 1 took about 1.23 times the
+wall time of trtol 2 and trtol 3 about 0.84 times on the same deck; the
+50 fF itself took osc at tt from 117 s to 149 s. Runs: ``signoff sim
+signoff/luatic.toml osc --corner tt --samples 30`` with and without the
+capacitors; the samples rerun from their run folders with each setting.
+
+3.14 Operating point of the loop benches at the crossing corners
+----------------------------------------------------------------
+
+ea_loop found a railed operating point at slow_cold (loop gain below 1 at
+1 Hz) and a resistor-model overflow at fast_rc_high, because Newton started
+from its nodesets, which suited the locked corners only. ngspice's optran
+was tried first: it runs its transient with every source at its DC value,
+so ARM stayed low, the integrator railed and SUM sat 458 mV above VREF.
+The bench now runs a 250 us transient from all nodes at 0 V, with ARM
+holding CINT shorted until 150 us as at power-up, and hands the end values
+of the bias line, VTH, VTHO, SUM and the EA's inner nodes to Newton as
+nodesets through alterparam and reset. ea_loop then met at all four
+crossing corners (65.47 deg to 68.51 deg, SUM within 0.1 mV of VREF) and
+gave the same margins as before at the locked corners (66.81 deg to
+68.73 deg, and 66.79 deg to 68.72 deg for core_loop). Runs: ``signoff sim
+bench/crossings.toml ea_loop`` at the four crossing corners, ``signoff sim
+signoff/luatic.toml ea_loop`` and ``signoff sim signoff/core.toml
+core_loop`` at the locked corners, on the core before the changes of 2.9
+and 2.12.
+
+3.15 A longer step limit
+------------------------
+
+osc at tt took 27,086 points at the 20 ns step limit. At 50 ns it took
+18,417 points and 0.92 times the wall time, and gave 99.985 kHz against
+99.975 kHz; at 100 ns it gave one unexplained change and a duty cycle of
+47.69%. The saving was too small for the risk, and every bench keeps the
+20 ns limit. Runs: the osc run folder at tt rerun with each limit, trtol 2.
 
 4. Model
 ========

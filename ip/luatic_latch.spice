@@ -102,15 +102,15 @@ XPO Y SLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.4
 * while HOLD is high. The copy current is steered to VSS whenever it is not
 * charging, so the copies stay in saturation and never kick the IBIAS line.
 * Past the threshold RAMP is pulled to VDD, which leaves the detector idle.
-.subckt luatic_latch_timer HOLD FEED RAMP EXPIRED RUNNING VDD VSS
+.subckt luatic_latch_timer HOLD FEED RAMP EXPIRED RUNNING VDD VSS wreset=0.42 lreset=0.15
 XCG HOLD EXPIRED CHARGE VDD VSS luatic_latch_nor2
 XDG CHARGE DUMP VDD VSS luatic_latch_inv
 * steering switches, nfet L 0.15 leaks 44 pA/um (ff)
 XSC RAMP CHARGE FEED VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSD VSS  DUMP   FEED VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* reset
-XRS RAMP HOLD   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset, sized by the instance
+XRS RAMP HOLD   VSS  VSS sky130_fd_pr__nfet_01v8 w={wreset} l={lreset} ad={0.29*wreset} as={0.29*wreset} pd={2*wreset+0.58} ps={2*wreset+0.58}
 
 * threshold near the nfet VGS at 1.5 uA/sq, 0.68 V (tt)
 XND DONE_N RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -219,7 +219,12 @@ XWIN VTH VREF IBIAS ARM ARM_N OUTSIDE VDD VSS luatic_latch_window
 XWON INIT_SEEN HOLD_DONE   WINDOW_ON   VDD VSS luatic_latch_nor2
 XHA  WINDOW_ON OUTSIDE     REQ HOLD_N  VDD VSS luatic_latch_aoi21
 XHI  HOLD_N    HOLD                    VDD VSS luatic_latch_inv
-XHT HOLD HOLD_FEED HOLD_RAMP HOLD_DONE HOLD_PENDING VDD VSS luatic_latch_timer
+* The hold timer resets through one 0.5/20 (about 6 uA), so its ramp needs
+* tens of ns to fall. When it expires, ARM_N rising clears INIT_SEEN and
+* hands the hold to the window. With a fast reset, a VTH still outside the
+* window reset the timer before ARM had fallen, and ARM stayed up until VTH
+* settled (first edge 71.5 us at ss_cold, against 50 us).
+XHT HOLD HOLD_FEED HOLD_RAMP HOLD_DONE HOLD_PENDING VDD VSS luatic_latch_timer wreset=0.5 lreset=20
 
 * arm
 XAND REQ_QUIET HOLD_DONE ARM_SET VDD VSS luatic_latch_nand2
