@@ -274,14 +274,16 @@ so they stay open until those parts are built.
        step at the end of a transfer pulse, with the latch's inputs at
        their rails.
      - high
-     - trtol 2 in the [spice] options of every configuration. Without the
+     - trtol 3 in the [spice] options of every configuration. Without the
        50 fF on the latch nodes no setting tried (trtol 1 to 3, reltol
-       1e-4, chgtol 1e-16, newtrunc, itl4) removed the changes, so the
-       50 fF stays and is listed in ``signoff/pending``. The slow reset of
-       the ARM hold timer is gone.
+       1e-4, chgtol 1e-16, newtrunc, itl4) removed the changes, and with
+       them one change still came in a full sign-off at trtol 2 and at
+       trtol 3, so the 50 fF stays and the case is listed in
+       ``signoff/pending``. The slow reset of the ARM hold timer stays for
+       a race of its own (design failures, section 2.13).
      - Row osc_unexplained_changes_mismatch over the 30 samples; every
-       transient bench's count; design failures, section 3.13; the
-       tolerance runs of section 3.16.
+       transient bench's count; design failures, sections 3.13 and 3.19
+       (figures at trtol 1 and reltol 1e-4).
    * - R19
      - The EA input pair's n-well on VDD coupled a supply step onto SUM
        and cut three half periods short.
@@ -317,8 +319,10 @@ so they stay open until those parts are built.
      - low
      - The loop benches start Newton from a 250 us settling transient of
        the macro's own power-up.
-     - ea_loop in ``make crossings``; rows ea_phase_margin and
-       core_ea_phase_margin.
+     - ea_loop at the four crossing corners (design failures, section
+       3.14); rows ea_phase_margin and core_ea_phase_margin. After the
+       converter's changes ea_loop finds a railed operating point at
+       ss_cold, which stays open (section 3.16).
    * - R24
      - No guard rings in the core, and tap strips reach metal only at
        their ends.
@@ -346,7 +350,9 @@ so they stay open until those parts are built.
      - The sign-off's CPU time with a tighter truncation setting.
      - high
      - The configurations run side by side, the longest own benches' rows
-       come first, and each log gives its wall time.
+       come first, startup and supply are shorter, and each log gives its
+       wall time. The sign-off still takes about 45 minutes and is listed
+       in ``signoff/pending``.
      - ``build/signoff-run-*.log`` of CI.
    * - R29
      - A LEF of the assembled macro would miss the test logic's pins.

@@ -315,6 +315,16 @@ running when RST_N falls ends at once (1.0 us to 1.7 us long), as the
 asynchronous reset forces phase A. Runs: scratch copies of ``osc`` at each
 corner with RST_N pulsed.
 
+The same change took the hold timer's reset to the one-shots' 0.42/0.15.
+The first sign-off after it gave a first edge of 71.52 us at ss_cold
+(limit 50 us). When the timer expired at 23 us, ARM_N rising cleared
+INIT_SEEN and handed the hold to the settling window, the EA follower was
+still swinging (VTH 0.23 V), and the window reset the timer in nanoseconds,
+before ARM had fallen, so ARM stayed up until VTH settled at 65 us. The
+slow reset (one 0.5/20) lets ARM fall before the timer can restart, and
+gave a first edge of 31.2 us at ss_cold. Runs: the startup run folder at
+ss_cold rerun to 120 us with the latch's hold nodes saved.
+
 3. Benches and measurements
 ===========================
 
@@ -627,11 +637,15 @@ Without the 50 fF, at osc and tt:
   changed once and twice.
 
 With the 50 fF and trtol 2, all 30 samples, the VREF deck, overrun and
-RST_N runs were clean. The 50 fF therefore stays, a load for the solver
-with no circuit reason of its own, and the case is listed in
-``signoff/pending``. The slow reset of the ARM hold timer (section 2.7) was
-taken out: no ARM without a request came in 30 samples at trtol 2, 14 at
-trtol 1, or the overrun and RST_N runs. trtol 1 took about 1.23 times the
+RST_N runs were clean, but the first full sign-off with the new core gave
+one change at ff_hot (supply and drift at 27 C, 67.125 us, 0.59 us after a
+CMPA edge), which trtol 1, trtol 3 and KLU each removed from that deck, and
+the second, at trtol 3 with KLU, one in mismatch sample 5. The 50 fF
+therefore stays, a load for the solver with no circuit reason of its own,
+and the case is listed in ``signoff/pending``. The slow reset of the ARM
+hold timer (section 2.7) was taken out at first, since no ARM without a
+request came in 30 samples at trtol 2, 14 at trtol 1, or the overrun and
+RST_N runs, and then put back for a race of its own (section 2.13). trtol 1 took about 1.23 times the
 wall time of trtol 2 and trtol 3 about 0.84 times on the same deck; the
 50 fF itself took osc at tt from 117 s to 149 s. Runs: ``signoff sim
 signoff/luatic.toml osc --corner tt --samples 30`` with and without the
@@ -665,6 +679,63 @@ osc at tt took 27,086 points at the 20 ns step limit. At 50 ns it took
 99.975 kHz; at 100 ns it gave one unexplained change and a duty cycle of
 47.69%. The saving was too small for the risk, and every bench keeps the
 20 ns limit. Runs: the osc run folder at tt rerun with each limit, trtol 2.
+
+3.16 EA loop operating point at ss_cold after the converter's changes
+---------------------------------------------------------------------
+
+With the V-I converter's gate pre-charge and reference detector in place,
+ea_loop at ss_cold reads no margin: its 250 us settling transient ends with
+SUM at 0.50004 V and VTH at 0.5006 V, but Newton, started there, lands on a
+railed state of the EA follower (VTH 1.63 V, SUM 1.35 V, the bias line
+23 mV away from its transient value and TOP at 0.505 V to 0.508 V).
+Nodesets on TOP and on the converter's ready logic did not move it. The
+core alone with a bench bias (core_loop) still gives 67.26 deg there. The
+row stays in ``signoff/pending``. Runs: ``signoff sim signoff/luatic.toml
+ea_loop --corner ss_cold`` and its deck rerun by hand with the nodesets.
+
+3.17 Sign-off over 30 minutes again
+-----------------------------------
+
+With trtol 2, the 50 fF on the latch nodes (1.27 times the run time of
+osc at tt on their own) and the supply-step and brownout benches, the
+luatic configuration ran about 45 minutes on 8 cores: osc 33 runs of 129 s
+to 229 s, supply 9 runs of 312 s to 605 s and drift 3 runs of 415 s to
+665 s, about 11,200 CPU-s, before startup, slow_ramp, brownout,
+supply_step, overrun and model. The configurations now run side by side,
+the own rows of the longest benches come first, startup ends at 0.7 ms and
+supply at 0.6 ms. KLU took osc at tt from 195 s to 158 s with the same
+figures (99.608 and 99.607 kHz), but left vi_loop at ff_hot and a block
+run of the model at ss_cold on false operating points (resistor voltage
+0.114 V) and ran overrun at ff_hot for over 18 minutes at trtol 3, against
+251 s with SPARSE, so SPARSE stays. The sign-off still exceeds 30 minutes
+and is listed in ``signoff/pending``. Runs: ``make signoff`` twice, and run
+folders rerun with each solver.
+
+3.18 Clock edges read twice on a slow edge
+------------------------------------------
+
+Under ARM at tt (overrun bench) CLK rose over 4 ns while VDD rippled by
+about 1 mV, and its crossing of half the supply read as a rise, a fall and
+a rise, so the fall counted as an unexplained change. Clock edges are now
+read with hysteresis, a rise at 60% of the supply after the clock was
+below 40% and a fall the reverse, and a test holds a wobbling edge to one
+transition. Runs: the overrun run of the first ``make signoff`` of this
+cut; ``make test``.
+
+3.19 Tighter settings on osc
+----------------------------
+
+osc at tt and ss_cold was rerun from the run folders of the second
+sign-off (trtol 3, with KLU) at trtol 1 and at trtol 3 with reltol 1e-4,
+with KLU as well. KLU against SPARSE moved the frequency at tt by
+0.001 kHz (section 3.17). At tt the frequency read 99.610, 99.610 and
+99.618 kHz, the duty cycle 49.78%,
+49.79% and 49.79% and the supply current 1.501, 1.503 and 1.507 uA; at
+ss_cold 79.868, 79.869 and 79.864 kHz and 49.86%, 49.87% and 49.87%. Each
+moves by under a tenth of its margin (0.26 kHz at tt for
+typical_frequency, 0.18 points for the duty cycle, 0.15 uA for the supply
+current). Runs: copies of the osc run folders of the second ``make
+signoff`` with the option line changed.
 
 4. Model
 ========

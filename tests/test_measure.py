@@ -603,36 +603,33 @@ def regular_edges(stop, half=5e-6):
     return list(np.arange(half, stop, half))
 
 
-@pytest.mark.parametrize("cut", [0, 1])
-def test_shortest_phase_finds_a_cut_phase_of_either_level(cut):
+def ratio_after_event(edges):
+    """Shortest phase from 100 us on, against the phases of 250 us to 300 us."""
     time = np.arange(0.0, 300e-6, 5e-9)
     rail = np.full_like(time, VDD)
+    clock = clock_from_edges(time, edges, rail)
+    return measure.shortest_phase(time, clock, rail, 100e-6, 300e-6, 250e-6)
+
+
+@pytest.mark.parametrize("cut", [0, 1])
+def test_shortest_phase_finds_a_cut_phase_of_either_level(cut):
     edges = regular_edges(300e-6)
     index = edges.index(next(edge for edge in edges if edge > 100e-6)) + cut
     edges[index] -= 3e-6
-    clock = clock_from_edges(time, edges, rail)
-    ratio = measure.shortest_phase(time, clock, rail, 100e-6, 300e-6, 250e-6)
-    assert ratio == pytest.approx(0.4, abs=0.002)
+    assert ratio_after_event(edges) == pytest.approx(0.4, abs=0.002)
 
 
 def test_shortest_phase_tells_a_factor_of_two():
-    time = np.arange(0.0, 300e-6, 5e-9)
-    rail = np.full_like(time, VDD)
     # every edge from 150 us on comes 2.5 us early, so one phase is halved
     edges = [edge if edge < 150e-6 else edge - 2.5e-6 for edge in regular_edges(300e-6)]
-    clock = clock_from_edges(time, edges, rail)
-    ratio = measure.shortest_phase(time, clock, rail, 100e-6, 300e-6, 250e-6)
-    assert ratio == pytest.approx(0.5, abs=0.002)
+    assert ratio_after_event(edges) == pytest.approx(0.5, abs=0.002)
 
 
 def test_shortest_phase_counts_the_phase_in_progress():
-    time = np.arange(0.0, 300e-6, 5e-9)
-    rail = np.full_like(time, VDD)
     edges = regular_edges(300e-6)
     edges[edges.index(next(edge for edge in edges if edge > 100e-6))] -= 4e-6
-    clock = clock_from_edges(time, edges, rail)
     # the cut phase began at 95 us, before the event
-    assert measure.shortest_phase(time, clock, rail, 100e-6, 300e-6, 250e-6) == pytest.approx(0.2, abs=0.002)
+    assert ratio_after_event(edges) == pytest.approx(0.2, abs=0.002)
 
 
 def test_shortest_phase_follows_the_supply():

@@ -45,7 +45,7 @@ corner, the trim procedure and the curves.
           +-------+----------------+------------------------+----+
              CMPA |            CMPB|   ^ RST/SMP/XFR, ARM   | OVR
           +-------v----------------v---+--------------------v----+
-          | luatic_latch  NOR SR latch, non-overlap, transfer     |
+  RST_N --> luatic_latch  NOR SR latch, non-overlap, transfer     |
           |               one-shot, ARM hold with VTH window, CLK |---> CLK
           +-------------------------------------------------------+
                                                          |
