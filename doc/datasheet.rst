@@ -165,10 +165,12 @@ estimated wire loads, so a transistor figure is marked *extracted core*.
 
 Every row of the specification is listed below with its limit, its figure at
 each corner, its margin at the worst corner and its source. Each figure
-comes from one run of ``make signoff`` on commit 1389042, called the
-sign-off run in the rest of this datasheet. A row that names fewer corners
-is run at those alone. The margin is the distance from the worst figure to
-the nearest limit.
+comes from one run of ``make check`` on a fresh clone of commit 04b57bf
+with SPARSE and trtol 3, called the sign-off run in the rest of this
+datasheet. A row that names fewer corners is run at those alone. The margin
+is the distance from the worst figure to the nearest limit. A row marked
+open has a run without a figure, or a figure that a solver event moved, and
+stands in the sign-off's pending list (section 11).
 
 .. list-table::
    :header-rows: 1
@@ -183,108 +185,108 @@ the nearest limit.
      - Source
    * - Frequency at code 25, typical
      - 97 to 103 kHz
-     - 99.987 kHz
+     - 99.608 kHz
      -
      -
-     - 2.99 kHz
+     - 2.61 kHz
      - extracted core
    * - Frequency at code 25, every corner
      - 70 to 140 kHz
-     - 99.987 kHz
-     - 79.991 kHz
-     - 127.67 kHz
-     - 9.99 kHz
+     - 99.608 kHz
+     - 79.866 kHz
+     - 126.92 kHz
+     - 9.87 kHz
      - extracted core
    * - Frequency error after trim, 27 C, 1.8 V
      - ±1%
-     - -0.013% (code 25)
-     - -0.006% (code 4)
-     - -0.277% (code 56)
-     - 0.72 points
+     - -0.392% (code 25)
+     - -0.233% (code 4)
+     - +0.638% (code 55)
+     - 0.36 points
      - extracted core
    * - Supply sensitivity, 1.62 V to 1.98 V, at -40 C, 27 C and 105 C
      - 1%
-     - 0.186%, 0.116%, 0.183%
-     - 0.257%, 0.236%, 0.192%
-     - 0.121%, 0.147%, 0.171%
-     - 0.74 points
+     - 0.073%, 0.123%, 0.042%
+     - 0.193%, 0.061%, 0.155%
+     - 0.145%, **3.117%**, no figure
+     - open (section 11)
      - extracted core
    * - Temperature drift, -40 C to 105 C, 1.8 V
      - 12%
-     - 7.12%
-     - 8.12%
-     - 6.32%
-     - 3.88 points
+     - 6.91%
+     - 8.00%
+     - no figure
+     - open (section 11)
      - extracted core with the card's res_xhigh_po coefficient (section 6)
    * - Frequency sigma over mean under mismatch, 30 samples
      - 0.01
-     - 0.0067
+     - 0.0080
      -
      -
-     - 0.0033
+     - 0.0020
      - extracted core, with device mismatch
    * - Supply current, 1.8 V, 27 C
      - 3.0 uA
-     - 0.970 uA (1.75 uW)
+     - 1.501 uA (2.70 uW)
      -
      -
-     - 2.03 uA
+     - 1.50 uA
      - extracted core
    * - Duty cycle (stretch)
      - 48% to 52%
-     - 50.11%
-     - 50.09%
-     - 50.53%
-     - 1.47 points
+     - 49.78%
+     - 49.86%
+     - 49.70%
+     - 1.70 points
      - extracted core
    * - EA phase margin, integrator with its real load
      - 60 deg
-     - 67.91 deg
-     - 68.73 deg
-     - 66.81 deg
-     - 6.81 deg
+     - 64.58 deg
+     - no figure
+     - 62.08 deg
+     - open (section 11)
      - extracted core
    * - EA phase margin, core alone with a bench bias (core configuration)
      - 60 deg
-     - 67.88 deg
-     - 68.72 deg
-     - 66.79 deg
-     - 6.79 deg
+     - 64.56 deg
+     - 67.26 deg
+     - 62.06 deg
+     - 2.06 deg
      - extracted core
    * - V-I loop phase margin
      - 60 deg
-     - 71.29 deg
-     - 73.26 deg
-     - 69.19 deg
-     - 9.19 deg
+     - 71.81 deg
+     - 73.78 deg
+     - 69.68 deg
+     - 9.68 deg
      - schematic
    * - First full-swing CLK edge after the supply ramp starts
      - 50 us
-     - 28.71 us
-     - 28.06 us
-     - 24.27 us
-     - 21.29 us
+     - 26.58 us
+     - 31.23 us
+     - 24.32 us
+     - 18.77 us
      - extracted core
    * - Time to stay within 1% of the final frequency
      - 1000 us
-     - 118.7 us
-     - 175.7 us
-     - 98.8 us
-     - 824 us
+     - 94.8 us
+     - 113.8 us
+     - 61.6 us
+     - 886 us
      - extracted core
    * - V-I current within 1% of final after the supply settles
      - 40 us
-     - 24.77 us
-     - 17.23 us
-     - 22.08 us
-     - 15.23 us
+     - 27.72 us
+     - 16.39 us
+     - 27.85 us
+     - 12.15 us
      - schematic
    * - Model frequency against transistors, code 25
      - ±2%
-     - +0.51%
-     - +0.43%
-     - -0.03%
-     - 1.49 points
+     - no figure
+     - no figure
+     - +0.19%
+     - open (section 11)
      - model against extracted core
    * - Counts read by the self-checking bench
      - 5 or more
@@ -352,15 +354,48 @@ the design that no row of the specification reaches.
    * - Frequency 25 us to 75 us after a forced overrun of either ramp,
        against the frequency before
      - 1%
-     - 1.72%
-     - 4.21%
-     - 0.55%
-     - **not met** (section 11)
+     - 0.149%
+     - 0.167%
+     - 0.037%
+     - met
+   * - Shortest phase over the settled median after a 1 us supply step or
+       a 0.3 ms supply ramp, 1.62 V to 1.98 V
+     - 0.6 or more
+     - 0.961
+     - 0.958
+     - 0.968
+     - met
+   * - Time to stay within 1% after a supply step or the ramp's end
+     - 50 us
+     - 12.1 us
+     - 14.3 us
+     - 9.7 us
+     - met
+   * - Shortest phase over the settled median after a late reference, a
+       dip to 1.0 V or a reset pulse ends
+     - 0.6 or more
+     - 0.977
+     - 0.765
+     - 0.999
+     - met
+   * - Time to stay within 1% after the reference, the supply or RST_N
+       returns
+     - 1000 us
+     - 42.0 us
+     - 87.0 us
+     - 50.1 us
+     - met
+   * - ARM while RST_N is low
+     - 1.0 V or more
+     - 1.80 V
+     - 1.62 V
+     - 1.98 V
+     - met
    * - Settling after a 1 ms ramp of VDD and VREF together
      - 1000 us
-     - 31.8 us
-     - 31.4 us
-     - 17.8 us
+     - 0 us
+     - 1.8 us
+     - 2.0 us
      - met
    * - Ramp copy B against ramp copy A
      - ±1%
@@ -368,38 +403,52 @@ the design that no row of the specification reaches.
      - 0.000%
      - 0.000%
      - met
-   * - Summing node minus VREF at the EA loop's operating point, macro and
-       core alone
+   * - Summing node minus VREF at the EA loop's operating point, core
+       alone
      - ±10 mV
-     - -0.05 mV
-     - -0.02 mV
+     - 0.02 mV
+     - 0.04 mV
      - -0.09 mV
-     - met
-   * - Voltage across R in every bench (a false operating point of
-       res_xhigh_po reads hundreds of volts)
-     - 0.4 V to 0.6 V
-     - 0.4996 V to 0.4999 V
-     - 0.4996 V to 0.4999 V
-     - 0.4995 V to 0.4999 V
-     - met
+     - met (the macro's ea_loop is open at ss_cold)
    * - Latch changes that no comparator edge or ARM explains, every
        transient bench
      - 0
+     - 0 in every nominal run; 2 in mismatch sample 11
+     - 0
+     - 2 in the supply and trim runs at 27 C; no figure at 105 C
+     - open (section 11)
+   * - CLK edges while RST_N is low, or no CLK after it rises, model bench
      - 0
      - 0
-     - 0
-     - met, in every nominal run
-   * - Clock phases under 60% of the median, osc
-     - 0
-     - 0
-     - 0
-     - 0
+     -
+     -
      - met
 
-The supply current gives 1.75 uW at 1.8 V, against the 5.4 uW that the
+The supply current gives 2.70 uW at 1.8 V, against the 5.4 uW that the
 specification allows at typical. The trim codes are those of the trim
 search, which runs the macro at code 25, moves to the code that the trim
 law gives and confirms it.
+
+Supply, reference and reset events behave as follows, from the supply_step
+and brownout benches of the sign-off run. A step of VDD between 1.62 V and
+1.98 V in 1 us, either way, leaves every phase at least 0.958 of the settled
+median, and the frequency stays within 1% of its settled value from 14.3 us
+after the step on (ss_cold). A 0.3 ms ramp from 1.62 V to 1.98 V moves no
+phase below 0.998 of the median and leaves the frequency within 1% at its
+end. The EA input pair sits in wells of its own on its tail, and every
+capacitor that holds an analog state returns to VSS, so a supply step
+reaches neither SUM nor the follower gate.
+
+Below the range the macro is held, not trusted. While VREF is absent INIT
+holds ARM, so CLK stays high, and after a reference that arrives 100 us late
+the first phases are long, never short, and the frequency is within 1% by
+87 us (ss_cold). After a dip of VDD to 1.0 V for 20 us the shortest phase
+is 0.765 of the median (ss_cold) and the frequency is within 1% by 47 us.
+RST_N low raises ARM within nanoseconds, which ends the running phase with
+CLK high, and after RST_N rises ARM is held until VTH has stayed near VREF
+for the hold time, so the first phases are whole and the frequency is
+within 1% by 25 us. The test logic's registers are cleared by the same
+RST_N.
 
 5. Trimming through the test mode
 =================================
@@ -671,6 +720,15 @@ code 25, in ns, from ``make jitter`` on commit fd546bf (extracted core).
      - 625
      - 2060
 
+The table above is of the earlier core, with the comparators at half a
+mirror unit and the EA input pair's wells on VDD. ``make jitter`` on the
+present core ran at tt alone: 12.50 ns rms period jitter and 17.50 ns rms
+cycle-to-cycle jitter (1250 ppm of the period), of which the EA's noise on
+VTH is 10.90 ns, the comparators 5.22 ns and the ramp current 2.24 ns. The
+EA's share rose with the wells on its tail. At ss_cold its noise deck found
+no valid operating point, and at ff_hot ngspice stopped, so those corners
+have no new figure.
+
 The comparator and the EA are linearised at equal inputs, where a real
 crossing is a large-signal event, so their terms may be off by some tens of
 percent. At ff_hot the comparator's gain peaks near 100 kHz through the
@@ -830,8 +888,8 @@ drawn yet.
      - Area
      - Source
    * - luatic_core
-     - 168 um by 199 um
-     - 33,542 um²
+     - 171 um by 200 um
+     - 34,278 um²
      - sign-off, signoff/core.toml
    * - luatic_test
      - 83.6 um by 83.6 um (die)
@@ -841,24 +899,27 @@ drawn yet.
 11. Not built or not met
 ========================
 
-The items below are open. The first three stand in the sign-off's pending
-list with their reasons.
+The items below are open, and each stands in the sign-off's pending list
+with its reason.
 
-- The recovery after a forced overrun, a row of the project's own (limit 1%
-  from 25 us to 75 us after the forcing), is not met: 1.72% at tt, 4.21% at
-  ss_cold and 0.55% at ff_hot. ARM returns VTH to VREF, while the loop
-  works with VTH some 64 mV below VREF on the drawn core because of the
-  comparator delay, so the loop needs about ten half periods to walk it
-  back.
-- Two of the 30 mismatch samples of the osc bench at tt have latch changes
-  that no comparator edge or ARM explains (one and three). The design
-  failures trace them, by inference only, to the solver's step across a
-  fast latch edge. No row judges the samples' count.
-- The EA loop bench finds no operating point at two crossing corners
-  outside the locked ones (slow and cold with typical passives, and fast
-  with high passives) because of its Newton start.
+- Phase latch changes that the solver settles in one step. The 50 fF MIM
+  capacitors on the latch nodes stay only for the solver, and even with
+  them the sign-off run has latch changes that no comparator edge or ARM
+  explains at ff_hot and in mismatch samples at tt (section 4). Where they
+  fall inside a measuring window they move that row's figure, so those rows
+  stand open beside the changes themselves. No truncation, tolerance or
+  step setting tried removed them (Luatic design failures, section 3.13).
+- The EA loop bench finds a railed operating point at ss_cold, so the EA
+  margin of the whole macro has no figure there. The core alone with a
+  bench bias gives 67.26 deg at ss_cold.
+- The bias sense node of INIT has no hysteresis. INIT holds while VREF is
+  absent through a detector of its own, but can toggle a few times while
+  VREF ramps in, under one ARM pulse.
+- The sign-off takes about 45 minutes on 8 cores, against the 30 minutes
+  it may take.
+- The jitter estimate was rerun at tt alone on the new comparators and EA
+  (section 8).
 - The V-I converter and the latch are not drawn, so the macro's area is not
-  known yet. The transistor netlist holds the analog part alone, and no
-  transient bench runs the test logic on transistors.
+  known yet, and no transient bench runs the test logic on transistors.
 - The spread-spectrum mode, which the specification places later, is not
   built.

@@ -737,6 +737,21 @@ typical_frequency, 0.18 points for the duty cycle, 0.15 uA for the supply
 current). Runs: copies of the osc run folders of the second ``make
 signoff`` with the option line changed.
 
+3.20 Sign-off at trtol 3
+-----------------------
+
+The sign-off run of commit 04b57bf (SPARSE, trtol 3, ``make check`` on a
+fresh clone) gave, at ff_hot and 105 C, 13 V across R from 228 us on in the
+supply run, with ARM held from then and no clock, and a negative voltage
+across the string in the drift deck's 105 C run: the false state of the
+res_xhigh_po model (section 1.3), reached in the transient. At ff_hot and
+27 C it gave two latch changes in the supply run (deviation 3.117%) and two
+in the trim search, and two in mismatch sample 11 of osc at tt. The run
+before it, at trtol 2 with the hold timer's fast reset, ran every ff_hot
+bench without a false resistor state and had one latch change, at ff_hot.
+No truncation setting is chosen yet. Run: ``.ci/run`` on a fresh clone of
+04b57bf.
+
 4. Model
 ========
 
@@ -767,3 +782,14 @@ ss_cold +0.43%, ff_hot -0.02%). The largest single term is the pedestal of
 into CS (2.3 fF) as RST pulls the ramp to 0 V; without it the model would
 be some 2.6% fast. Runs: ``signoff sim signoff/luatic.toml model`` at each
 corner, its block decks rerun by hand in the same run folders.
+
+4.2 Block runs of the V-I converter on a false operating point
+--------------------------------------------------------------
+
+Since the converter's gate pre-charge and reference detector, the model's
+block run of the V-I converter (an operating point with the copies held at
+0.25 V) lands on a false state: 0.20 V across R in the 1.62 V case at tt
+and -0.97 V in the corner case at ss_cold, so model_agreement has no figure
+there. At ff_hot the model agrees within +0.19%. The block deck has not
+been given a start from a settling transient as the loop benches were
+(section 3.14). Run: the sign-off run of 3.20.

@@ -76,43 +76,48 @@ it to the oscillator, and no transistor bench runs it.
 
 ## 2. Results
 
-Every figure below comes from one run of `make signoff` on commit 1389042,
-with luatic_core as its extracted layout and luatic_vi and luatic_latch as
-schematics. The Luatic datasheet, section 4, gives each row at every corner
-with its margin, its source (model, schematic or extracted) and its run.
+Every figure below comes from one run of `make check` on a fresh clone of
+commit 04b57bf (SPARSE, trtol 3), with luatic_core as its extracted layout
+and luatic_vi and luatic_latch as schematics. The Luatic datasheet, section
+4, gives each row at every corner with its margin and its source.
 
 The table below gives the worst figure of each row and where it falls.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |-----|-------|--------------|----|--------|--------|
-| typical_frequency | 97 to 103 kHz | 99.987 kHz | tt | extracted core | met |
-| corner_frequency | 70 to 140 kHz | 79.991 kHz | ss_cold | extracted core | met |
-| trimmed_frequency | ±1% | -0.277% (code 56) | ff_hot, 27 C, 1.8 V | extracted core | met |
-| supply_sensitivity | 1% | 0.257% | ss_cold, -40 C | extracted core | met |
-| temperature_drift | 12% | 8.12% | ss_cold | extracted core, card coefficient applied | met |
-| mismatch_sigma | 0.01 | 0.0067 | tt, 30 samples | extracted core | met |
-| supply_current | 3 uA | 0.970 uA | tt | extracted core | met |
-| duty_cycle (stretch) | 48% to 52% | 50.53% | ff_hot | extracted core | met |
-| ea_phase_margin | 60 deg | 66.81 deg | ff_hot | extracted core | met |
-| vi_phase_margin | 60 deg | 69.19 deg | ff_hot | schematic | met |
-| startup_first_edge | 50 us | 28.71 us | tt | extracted core | met |
-| startup_settling | 1000 us | 175.7 us | ss_cold | extracted core | met |
-| bias_startup | 40 us | 24.77 us | tt | schematic | met |
-| model_agreement | ±2% | +0.51% | tt | model against extracted core | met |
+| typical_frequency | 97 to 103 kHz | 99.608 kHz | tt | extracted core | met |
+| corner_frequency | 70 to 140 kHz | 79.866 kHz | ss_cold | extracted core | met |
+| trimmed_frequency | ±1% | +0.638% (code 55) | ff_hot, 27 C, 1.8 V | extracted core | met |
+| supply_sensitivity | 1% | 3.117%, and no figure at 105 C | ff_hot | extracted core | **open** |
+| temperature_drift | 12% | 8.00% (tt, ss_cold); no figure | ff_hot | extracted core, card coefficient applied | **open** |
+| mismatch_sigma | 0.01 | 0.0080 | tt, 30 samples | extracted core | met |
+| supply_current | 3 uA | 1.501 uA | tt | extracted core | met |
+| duty_cycle (stretch) | 48% to 52% | 49.70% | ff_hot | extracted core | met |
+| ea_phase_margin | 60 deg | 62.08 deg; no figure | ff_hot; ss_cold | extracted core | **open** |
+| vi_phase_margin | 60 deg | 69.68 deg | ff_hot | schematic | met |
+| startup_first_edge | 50 us | 31.23 us | ss_cold | extracted core | met |
+| startup_settling | 1000 us | 113.8 us | ss_cold | extracted core | met |
+| bias_startup | 40 us | 27.85 us | ff_hot | schematic | met |
+| model_agreement | ±2% | +0.19%; no figure | ff_hot; tt, ss_cold | model against extracted core | **open** |
 | logic_reads | 5 or more | 6 | | model and RTL | met |
 | logic_count_misses | 0 | 0 | | model and RTL | met |
 | logic_reset_unknowns | 0 | 0 | | RTL | met |
 | flow_violations | 0 | 0 | | routed test logic | met |
 | flow_setup_slack | 0 ns or more | 48.86 ns | slow and fast | routed test logic | met |
 | flow_hold_slack | 0 ns or more | 0.289 ns | slow and fast | routed test logic | met |
-| core_ea_phase_margin (core) | 60 deg | 66.79 deg | ff_hot | extracted core alone | met |
-| overrun_recovery (own) | 1% | 4.21% | ss_cold | extracted core | **not met** |
+| core_ea_phase_margin (core) | 60 deg | 62.06 deg | ff_hot | extracted core alone | met |
+| overrun_recovery (own) | 1% | 0.167% | ss_cold | extracted core | met |
+| supply_step rows (own) | phase 0.6, 50 us | 0.958, 14.3 us | ss_cold | extracted core | met |
+| brownout rows (own) | phase 0.6, 1000 us | 0.765, 87.0 us | ss_cold | extracted core | met |
+| unexplained latch changes (own) | 0 | 2 | ff_hot supply and trim, tt sample 11 | extracted core | **open** |
 
-The run ended in SIGNOFF OPEN, failing only on overrun_recovery, a row of
-the project's own, which stands in `signoff/pending` with the listed misses
-that no row judges. The core's configuration ended in SIGNOFF PASS. The
-crossing runs are recorded in Luatic crossing runs, and each design failure
-with its cause, fix and run in Luatic design failures.
+The run ended in SIGNOFF FAIL, because it was made to learn what fails at
+trtol 3: the rows marked open now stand in `signoff/pending` with their
+reasons, so the same run ends in SIGNOFF OPEN. The core's configuration
+ended in SIGNOFF PASS. At ff_hot and 105 C the res_xhigh_po model ran off
+to 13 V in the supply and drift runs, and the latch changes are the
+solver's (Luatic design failures, sections 3.13 and 3.20). Each design
+failure with its cause, fix and run is kept in Luatic design failures.
 
 ## 3. Use
 
@@ -158,38 +163,40 @@ time of each run in the sign-off run of section 2, from its run folders,
 with eight runs sharing eight cores. It is therefore an upper bound of each
 run's CPU time.
 
-| Bench     | Runs | Wall time of one run (least, median, most) | Note |
-|-----------|------|--------------------------------------------|------|
-| osc       | 33   | 79 s, 88 s, 103 s                           | 0.3 ms, three corners and 30 samples at tt |
-| supply    | 9    | 193 s, 220 s, 494 s                         | 0.7 ms, three temperatures at each corner |
-| startup   | 3    | 355 s, 395 s, 454 s                         | 1.2 ms |
-| slow_ramp | 3    | 260 s, 354 s, 381 s                         | 1.25 ms, 1 ms ramp of VDD and VREF |
-| drift     | 3    | 246 s, 259 s, 411 s                         | three 0.3 ms runs in one deck |
-| trim      | 3    | 82 s, 187 s, 257 s                          | one to three 0.3 ms runs |
-| model     | 3    | 168 s, 186 s, 187 s                         | block runs, the model and one 0.3 ms run of the macro |
-| overrun   | 3    | 124 s, 127 s, 136 s                         | 0.4 ms, a bench of the project's own |
-| flow      | 1    | 81 s                                        | stock OpenROAD flow on two cores, OpenSTA at two corners |
-| logic     | 1    | 48 s                                        | Icarus, reads and reset test |
-| vi_start  | 3    | 4 s, 4 s, 4 s                               | fast and slow supply ramps |
-| ea_loop   | 3    | 1 s, 6 s, 6 s                               | AC, four cases |
-| vi_loop   | 3    | 1 s, 2 s, 2 s                               | AC |
+| Bench       | Runs | Wall time of one run (least, median, most) | Note |
+|-------------|------|--------------------------------------------|------|
+| osc         | 33   | 157 s, 178 s, 217 s                         | 0.3 ms, three corners and 30 samples at tt |
+| supply      | 9    | 295 s, 337 s, 621 s                         | 0.6 ms, three temperatures at each corner |
+| drift       | 3    | 410 s, 496 s, 657 s                         | three 0.3 ms runs in one deck |
+| supply_step | 3    | 406 s, 426 s, 508 s                         | 0.79 ms, supply ramp and two steps |
+| brownout    | 3    | 323 s, 391 s, 441 s                         | 0.8 ms, late reference, dip, RST_N pulse |
+| slow_ramp   | 3    | 347 s, 520 s, 535 s                         | 1.25 ms, 1 ms ramp of VDD and VREF |
+| startup     | 3    | 354 s, 406 s, 480 s                         | 0.7 ms |
+| trim        | 3    | 175 s, 340 s, 567 s                         | one to three 0.3 ms runs |
+| model       | 3    | 2 s, 5 s, 294 s                             | block runs, the model and one 0.3 ms run (two stopped early) |
+| overrun     | 3    | 171 s, 207 s, 245 s                         | 0.4 ms |
+| flow        | 1    | 87 s                                        | stock OpenROAD flow, OpenSTA at two corners |
+| logic       | 1    | 70 s                                        | Icarus, reads, reset hold and reset test |
+| vi_start    | 3    | 6 s, 6 s, 52 s                              | fast and slow supply ramps |
+| ea_loop     | 3    | 9 s, 14 s, 26 s                             | settling transient, then AC, four cases |
+| vi_loop     | 3    | 1 s, 2 s, 3 s                               | AC |
 
-The luatic configuration took 1446 s of wall time, 1398 s for the rows
-and 48 s for its three planted faults, and the core's took 6 s, as
-`build/signoff-run-*.log` records. signoff starts the runs in the order of
-the rows, so the long startup and slow_ramp runs begin after some 16
-minutes and bound the wall time. `.ci/run` on a fresh clone of commit
-9cf465a (the same circuits, benches and configurations) with an empty HOME
-exited 0 after 1478 s: SIGNOFF PASS for the core in 6 s and SIGNOFF OPEN for
-luatic in 1381 s, failing only on the rows of `signoff/pending`.
+The luatic configuration took 2559 s of wall time and the core's 10 s, run
+side by side, as `build/signoff-run-*.log` records; the runs alone add up
+to about 17,000 CPU-s. This is over the 30 minutes that the sign-off may
+take, which `signoff/pending` lists. The configuration uses trtol 3
+(`[spice]` options), because ngspice's default of 7 accepts a step across
+which the phase latch has jumped state, and trtol 1 and reltol 1e-4 moved
+the osc figures by under a tenth of their margins (Luatic design failures,
+section 3.19).
 
 Each planted fault is a patch that signoff applies to a copy of the project,
-and each must fail its row. All four were caught in the run of section 2.
-On a patched copy, `signoff sim signoff/luatic.toml model --corner tt` and
-`osc --corner tt` showed what `ramp_copy_length` does to the model and to the
-macro: the model's ramp current A rose from 123.09 nA to 164.16 nA and its
-frequency to 115.4 kHz, against 114.6 kHz on transistors, which misses
-typical_frequency as well.
+and each must fail its row. In the run of section 2, ramp_copy_length,
+logic_count_wrap and layout_cd_via were caught. The patch of vi_comp_cap no
+longer applied to the converter, whose compensation now returns to VSS
+alone; it was made again, and on a patched copy `signoff sim
+signoff/luatic.toml vi_loop` read 47.6, 52.8 and 42.1 deg at tt, ss_cold
+and ff_hot, below the 60 deg of vi_phase_margin.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
