@@ -792,8 +792,10 @@ transistor run lacks as well. The block runs are these.
      - V_ped, the balance point VREF + V_os and the integrator's step per
        transfer, read over whole cycles
 
-The block figures and the agreement at code 25 are below, from the sign-off
-run. The timing capacitance read from the netlist's capacitors and wiring
+The block figures and the agreement at code 25 below are from the sign-off
+run of commit 1389042, on the earlier core. In the present sign-off run the
+model agrees within +0.19% at ff_hot, and its V-I block run finds a false
+operating point at tt and ss_cold (section 11). The timing capacitance read from the netlist's capacitors and wiring
 alone (1.192, 1.345 and 1.050 pF for ramp A) is 0.5% to 0.6% below the
 charge measurement, the rest being device capacitance on the ramp node.
 
@@ -909,6 +911,11 @@ with its reason.
   fall inside a measuring window they move that row's figure, so those rows
   stand open beside the changes themselves. No truncation, tolerance or
   step setting tried removed them (Luatic design failures, section 3.13).
+- At ff_hot and 105 C the res_xhigh_po model ran off to 13 V in the supply
+  and drift runs at trtol 3, so supply sensitivity and temperature drift
+  have no figure there, and the truncation setting is not chosen yet.
+- The model's block run of the V-I converter finds a false operating point
+  at tt and ss_cold, so model agreement has a figure at ff_hot alone.
 - The EA loop bench finds a railed operating point at ss_cold, so the EA
   margin of the whole macro has no figure there. The core alone with a
   bench bias gives 67.26 deg at ss_cold.
