@@ -189,8 +189,6 @@ def deck(header, netlist):
         "* jitter noise runs at code 25",
         f".include {header}",
         f".include {netlist}",
-        # the sign-off's options select KLU, which breaks .noise
-        ".option sparse",
         body,
         control(stage1),
         ".end",
