@@ -43,6 +43,9 @@ lfb     vth     xcore.sum       1e15
 ccmpa   cmpa    0       10f
 ccmpb   cmpb    0       10f
 covr    ovr     0       5f
+* the latch's settling window pair on VTH with ARM low, 15 fF to 17 fF over
+* the corners by AC
+cwin    vth     0       16f
 
 .control
 * Newton starts from the end of a 250 us transient from all nodes at 0 V, in

@@ -128,49 +128,54 @@ XPS RAMP DONE_N SNAP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.12
 * ----------------------------------------------------------------------------
 
 * OUTSIDE is high while ARM is high and VTH is outside a window around VREF.
-* The pair splits a tail of four bias copies. LOW_N falls when the VTH side
-* takes more than three of them and HIGH rises when it takes less than one,
-* so each edge of the window is the gate difference of a 3:1 current split:
-* -57/+58 mV at ss_cold, -60/+67 mV at tt and -66/+77 mV at ff_hot. The
-* pair's offset (13 mV sigma from the kit's 10.9 mV um) must stay well
-* inside it, or ARM would never end after an overrun. Everything is off,
-* and OUTSIDE low, while ARM is low.
+* The pair splits a tail of four bias copies, and each side's current is
+* mirrored 1:1 against one copy, so each edge is a 3:1 split of the tail:
+* -47/+51 mV at ss_cold, -56/+59 mV at tt and -64/+67 mV at ff_hot, with
+* under 5.3 mV sigma. Each side compares its own, smaller current, because
+* at the 3:1 point a copy's error moves the larger current's edge four times
+* as far. Everything is off, and OUTSIDE low, while ARM is low.
 .subckt luatic_latch_window VTH VREF IBIAS ARM ARM_N OUTSIDE VDD VSS
 
 * tail, 212 nA (tt), switched by ARM
-XT1  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.48 of the mirror unit
-XT2  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XT1
-XT3  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XT1
-XT4  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XT1
-XTS  TAIL  ARM_N TS   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; plain pfet, under 1 pA/um off
+XT1  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; 0.48 of the mirror unit
+XT2  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; as XT1
+XT3  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; as XT1
+XT4  TS    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; as XT1
+XTS  TAIL  ARM_N TS   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; plain pfet, under 1 pA/um off
 
 * input pair
-XPV  DV    VTH   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1.4  l=0.5  ad=0.406  as=0.406  pd=3.38 ps=3.38 ; 0.7 um2, about 6 fF on VTH when on
-XPR  DR    VREF  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1.4  l=0.5  ad=0.406  as=0.406  pd=3.38 ps=3.38 ; matches XPV
+* 11.2 um2 each, because the pair's offset moves both edges together. The
+* tail floats while ARM is low, which leaves about 16 fF on VTH.
+XPV  DV    VTH   TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=5.6  l=2    ad=1.624  as=1.624  pd=11.78 ps=11.78
+XPR  DR    VREF  TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=5.6  l=2    ad=1.624  as=1.624  pd=11.78 ps=11.78 ; matches XPV
 
-* diode loads
-XDV1 DV    DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; unit of the 1:3 and 3:3 copies
-XDV2 DV    DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; as XDV1
-XDV3 DV    DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; as XDV1
-XDR  DR    DR    VSS  VSS sky130_fd_pr__nfet_01v8     w=1.5  l=4    ad=0.435  as=0.435  pd=3.58 ps=3.58 ; three units, same drain voltage as DV
+* diode loads and copies, 8 um2 units, since their mismatch sets the width
+XDV1 DV    DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58
+XDV2 DV    DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
+XDV3 DV    DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
+XDR1 DR    DR    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
+XDR2 DR    DR    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
+XDR3 DR    DR    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
 
-* low side, a third of the VTH current against one copy
-XCL  LOW_N DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; one diode unit
-XSL  SL    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XT1
-XWL  LOW_N ARM_N SL   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as XTS
-XRL  LOW_N ARM   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp only
+* low side, the VREF current against one copy
+XCL1 LOW   DR    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
+XCL2 LOW   DR    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
+XCL3 LOW   DR    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
+XSL  SL    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; as XT1
+XWL  LOW   ARM_N SL   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; as XTS
+XRL  LOW   ARM_N VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; clamp only
 
-* high side, the whole VTH current against one copy
-XCH1 HIGH  DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; one diode unit
-XCH2 HIGH  DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; one diode unit
-XCH3 HIGH  DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    ad=0.145  as=0.145  pd=1.58 ps=1.58 ; one diode unit
-XSH  SH    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XT1
-XWH  HIGH  ARM_N SH   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as XTS
-XRH  HIGH  ARM_N VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp only
+* high side, the VTH current against one copy
+XCH1 HIGH  DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
+XCH2 HIGH  DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
+XCH3 HIGH  DV    VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=8    ad=0.29   as=0.29   pd=2.58  ps=2.58  ; as XDV1
+XSH  SH    IBIAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; as XT1
+XWH  HIGH  ARM_N SH   VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  ; as XTS
+XRH  HIGH  ARM_N VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; clamp only
 
 * outside when VTH is low or high
-XHI  HIGH  HIGH_N        VDD VSS luatic_latch_inv
-XOU  LOW_N HIGH_N OUTSIDE VDD VSS luatic_latch_nand2
+XIN  LOW   HIGH   INSIDE  VDD VSS luatic_latch_nor2
+XOU  INSIDE OUTSIDE       VDD VSS luatic_latch_inv
 .ends luatic_latch_window
 
 * ----------------------------------------------------------------------------
