@@ -56,8 +56,11 @@ closes both reset switches, shorts the integrating capacitor CINT so that
 the EA is a follower with VTH at VREF, and holds the latch in phase A with
 CLK high. INIT stays high while VREF is absent. ARM also rises while RST_N
 is low and when a ramp climbs past about 1 V without a latch edge
-(overrun), and it is held after its cause clears until VTH has stayed
-within about 60 mV of VREF for 7.5 us.
+(overrun). After RST_N or an overrun, ARM is held after its cause clears
+until VTH has stayed for 7.5 us inside a window of about ±50 mV (ss_cold)
+to ±65 mV (ff_hot) around VREF. After power-up or a drop-out of the bias,
+ARM ends 7.5 us after INIT falls, wherever VTH is, so the first phases can
+be short until the loop settles.
 
 The production test mode counts oscillator periods over 1000 periods of a
 tester's gate clock and shifts the count out on SOUT (section 5).
@@ -217,7 +220,8 @@ stands in the sign-off's pending list (section 11).
      - 8.00%
      - no figure
      - open (section 11)
-     - extracted core with the card's res_xhigh_po coefficient (section 6)
+     - extracted core with the combined card's res_xhigh_po coefficient,
+       which overstates the drift if the per-device card holds (section 6)
    * - Frequency sigma over mean under mismatch, 30 samples
      - 0.01
      - 0.0080
@@ -358,6 +362,19 @@ the design that no row of the specification reaches.
      - 0.167%
      - 0.037%
      - met
+   * - Follower's VTH under ARM above the settling window's low edge, and
+       the high edge above it, worst of 30 mismatch samples (window bench)
+     - 25 mV or more
+     - 45.3 mV, 48.4 mV
+     - 36.1 mV, 39.8 mV
+     - 54.0 mV, 56.9 mV
+     - met
+   * - Sigma of those two margins over the 30 samples
+     - 8 mV
+     - 4.86 mV, 5.14 mV
+     - 4.96 mV, 5.30 mV
+     - 4.77 mV, 5.02 mV
+     - met
    * - Shortest phase over the settled median after a 1 us supply step or
        a 0.3 ms supply ramp, 1.62 V to 1.98 V
      - 0.6 or more
@@ -424,6 +441,12 @@ the design that no row of the specification reaches.
      -
      - met
 
+The window rows come from ``signoff sim signoff/luatic.toml window`` with
+30 samples at each corner, on the circuit of commit 2f95b9a (schematic latch,
+extracted core), not from the sign-off run. The bench holds the macro's
+core and latch under RST_N on a bench bias, reads the follower's VTH, and
+then sweeps VTH through the window and back at 3 mV/us.
+
 The supply current gives 2.70 uW at 1.8 V, against the 5.4 uW that the
 specification allows at typical. The trim codes are those of the trim
 search, which runs the macro at code 25, moves to the code that the trim
@@ -440,9 +463,11 @@ capacitor that holds an analog state returns to VSS, so a supply step
 reaches neither SUM nor the follower gate.
 
 Below the range the macro is held, not trusted. While VREF is absent INIT
-holds ARM, so CLK stays high, and after a reference that arrives 100 us late
-the first phases are long, never short, and the frequency is within 1% by
-87 us (ss_cold). After a dip of VDD to 1.0 V for 20 us the shortest phase
+holds ARM, so CLK stays high. After a reference that arrives 100 us late
+and rises in 10 us, as in the brownout bench, the first phases are long,
+never short, and the frequency is within 1% by 87 us (ss_cold). A
+reference that rises faster can give a short phase, and one that rose in
+1 us did at ff_hot. After a dip of VDD to 1.0 V for 20 us the shortest phase
 is 0.765 of the median (ss_cold) and the frequency is within 1% by 47 us.
 RST_N low raises ARM within nanoseconds, which ends the running phase with
 CLK high, and after RST_N rises ARM is held until VTH has stayed near VREF
@@ -574,26 +599,38 @@ read at 66 Hz gave all ones.
 6. Temperature compensation
 ===========================
 
-The kit's model card gives res_xhigh_po a body coefficient of
-tc1 = -1.47e-3 - 5e-7·Rsheet per kelvin (-2.47e-3/K at the typical
-2000 ohm/sq) and tc2 = 2.7e-6 per kelvin squared, from 25 C. ngspice drops
-it, because the card puts it on a behavioural resistor. Alone, that
-resistor would move the frequency by about +21% at 105 C and -15% at
--40 C, so no uncompensated res_xhigh_po meets the 12% limit. R is therefore
-built as res_xhigh_po in series with res_high_po (+0.514e-3/K, which
-ngspice keeps) in the same ratio in every part of the trim string, and the
-coefficient of R does not move with the code. This is the resistor
+The kit's two model cards of res_xhigh_po disagree on its body
+coefficient. The per-device card puts tc1 = -1.47e-3 per kelvin and
+tc2 = 2.7e-6 per kelvin squared, from 25 C, on the instance line of the
+body element. Its term of -5e-7·Rsheet stands on a model that no element
+uses, scaled by the resistor corner's deviation (0 at typical, ±0.15 at
+the corners). The combined card, which the sign-off loads, moves that term
+onto the body's model unscaled, tc1 = -1.47e-3 - 5e-7·Rsheet, which gives
+-2.47e-3/K at the typical 2000 ohm/sq. ngspice drops the combined card's
+coefficient, because the body is a behavioural resistor, so no sign-off
+run carries a res_xhigh_po coefficient at all. The drift figures of this
+datasheet apply -2.47e-3/K (-2.62e-3/K at res high, -2.32e-3/K at res
+low), so they overstate the drift if the per-device card's -1.47e-3/K
+holds. With -2.47e-3/K alone, res_xhigh_po would move the frequency by
+about +21% at 105 C and -15% at -40 C. With -1.47e-3/K it would move it
+less, and no run has judged an uncompensated res_xhigh_po against the 12%
+limit with that coefficient. R is built as res_xhigh_po in series with
+res_high_po (+0.514e-3/K, which ngspice keeps) in the same ratio in every
+part of the trim string, and the coefficient of R does not move with the
+code. This is the resistor
 temperature compensation that the specification places later. It departs
 from a res_xhigh_po resistor alone, since about half of VREF falls across
 res_high_po.
 
 The drift bench runs the macro at -40 C, 27 C and 105 C, measures in each
 run the share of the voltage across R that falls on res_xhigh_po, and
-applies the card's coefficients to that share: the estimate is
+applies the combined card's coefficients to that share: the estimate is
 f_sim(T) / (s(T)·K(T) + 1 - s(T)) with K(T) = 1 + tc1·(T - 25) +
 tc2·(T - 25)². The table gives that estimate (the specification's row)
 beside the frequency as simulated and beside the same estimate for R of
-res_xhigh_po alone, from the sign-off run (extracted core).
+res_xhigh_po alone, from the sign-off run (extracted core). Both estimates
+use -2.47e-3/K at tt and so overstate the drift if the per-device card
+holds.
 
 .. list-table::
    :header-rows: 1
@@ -638,8 +675,9 @@ supply (from runs at 1.62 V, 1.8 V and 1.98 V). The other figures are held
 at the corner's own temperature and supply. The code curve is taken at
 27 C, where a part is trimmed.
 
-Frequency at code 25 against temperature. The solid lines apply the card's
-coefficient of res_xhigh_po (section 6) and the dashed lines are as
+Frequency at code 25 against temperature. The solid lines apply the
+combined card's -2.47e-3/K of res_xhigh_po (section 6), which overstates
+the drift if the per-device card holds, and the dashed lines are as
 simulated.
 
 .. image:: plots/freq_temperature.png
@@ -760,8 +798,8 @@ V_os. The loop settles at V_peak = VREF + V_os, so
     H = C·(VREF + V_os - V_ped)/I + t_rst - t_smp.
 
 The current follows the trim law, I(code) = I(25)/(0.75 + code/100), and
-for the curves of section 7 the card's coefficient of res_xhigh_po divides
-it by s·K(T) + 1 - s (section 6). ARM holds the first ramp until the time
+for the curves of section 7 the combined card's coefficient of
+res_xhigh_po divides it by s·K(T) + 1 - s (section 6). ARM holds the first ramp until the time
 that the latch run gives, and an overrun resets VTH to VREF.
 
 The model bench takes every figure from block runs of the netlists at each

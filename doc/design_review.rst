@@ -375,7 +375,29 @@ so they stay open until those parts are built.
      - Open: part of the spread mode.
      - The spread bench's period comparison, once built.
 
-5. Kit hazards found in design
+5. Review of the first-release cut
+==================================
+
+The ARM hold of the first-release cut was run again over mismatch samples.
+The finding is below with its fix and the bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Window edges spread 18 mV to 25 mV sigma, so some parts exclude the
+       follower's VTH and hold ARM for good after RST_N or an overrun.
+     - high
+     - Each side compares its own current, with larger devices.
+     - Bench window at every corner, 30 samples.
+
+6. Kit hazards found in design
 ==============================
 
 The sizing tables showed that short pfet_01v8_lvt devices leak heavily at

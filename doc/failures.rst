@@ -325,6 +325,33 @@ slow reset (one 0.5/20) lets ARM fall before the timer can restart, and
 gave a first edge of 31.2 us at ss_cold. Runs: the startup run folder at
 ss_cold rerun to 120 us with the latch's hold nodes saved.
 
+2.14 Settling window that misses the follower's VTH under mismatch
+------------------------------------------------------------------
+
+After RST_N or an overrun, ARM ends only once VTH has stayed inside the
+settling window for the hold time, and under ARM the EA holds VTH at VREF
+plus its own offset. The window's low edge compared a third of the VTH
+side's current against one tail copy. At that 3:1 point the larger current
+moves four times as far in the gate voltage for a copy's error as the
+smaller one, and the pair (0.7 um²) and diode units (2 um²) were small.
+The window bench gave edge margins of 24 mV to 25 mV sigma on the low side
+and 18 mV on the high side, and at ss_cold sample 2 the low edge lay
+0.37 mV above the follower's VTH, so that part would hold ARM for good
+after its first RST_N pulse or overrun. Power-up did not show it, because
+the INIT path runs the hold timer from the request alone.
+
+Each side now compares its own, smaller current against one copy, with the
+VREF side mirrored by three diode units of its own, the pair is 5.6/2 um
+and the units 1/8 um. The low and high margins are 47.2 mV and 50.9 mV at
+ss_cold (mean of 30 samples, sigma 5.0 mV and 5.3 mV, worst 36.1 mV and
+39.8 mV), against 55.7/59.1 mV at tt and 63.8/67.4 mV at ff_hot. The
+follower's offset is within 2.9 mV in every sample. The pair leaves about
+16 fF on VTH while ARM is low, which the loop benches now carry and which
+moved the EA margin by 0.04 deg at ff_hot. Runs: ``signoff sim
+signoff/luatic.toml window --corner tt,ss_cold,ff_hot --samples 30`` on
+the latch of commit 455afcf and of commit 2f95b9a (extracted core,
+schematic latch).
+
 3. Benches and measurements
 ===========================
 
@@ -751,6 +778,37 @@ before it, at trtol 2 with the hold timer's fast reset, ran every ff_hot
 bench without a false resistor state and had one latch change, at ff_hot.
 No truncation setting is chosen yet. Run: ``.ci/run`` on a fresh clone of
 04b57bf.
+
+3.21 Latch changes after the window change
+------------------------------------------
+
+The window change of section 2.14 adds no current while ARM is low, but
+it changes the netlist, and with it the solver's steps. Each bench was run
+once at every corner with ``signoff sim`` on commit 2f95b9a (trtol 3), and
+three runs had latch changes in new places, each in a 4.62 ns step just
+after the snap of a transfer one-shot, with CMPA, CMPB and ARM low, as in
+section 3.13. The supply run at tt and 27 C had two at 1.98 V (523.89 us
+and 552.64 us), which gave a deviation of 2.962%. The supply_step run at
+tt had two in the supply ramp (396.63 us and 521.70 us), after which the
+post found the frequency still outside its band at the down step and gave
+no figure. The trim search at ff_hot had two in its run at code 55, whose
+100.58 kHz led it to code 56 (-0.84%). Mismatch sample 14 of osc at tt had
+one at 217.38 us, where sample 11 had had two before. The same supply and
+supply_step
+runs at trtol 1 had no change and gave 0.1065% and 0.972 with 10.75 us.
+
+In the startup run at ff_hot, INIT fell in one 4.63 ns step at 14.06 us
+and the INIT_SEEN latch fell with it 1.75 ns later, although INIT_SEEN
+holds itself until ARM_N rises. The hold then passed to the window while
+the EA was still swinging, and ARM fell at 41.3 us, so the first edge came
+at 45.39 us against 24.32 us before (limit 50 us). The count of latch
+changes does not see it, because ARM explains the held phase.
+
+The same runs lost none of the figures that had failed before: supply at
+ff_hot now reads 0.007% to 0.127% at the three temperatures with no false
+resistor state, and the drift runs 6.94%, 7.97% and 6.23% at tt, ss_cold
+and ff_hot with no change. None of these figures is yet the circuit's,
+since a tighter setting moves them, and the truncation setting stays open.
 
 4. Model
 ========

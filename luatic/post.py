@@ -47,7 +47,9 @@ BROWNOUT_EVENTS = {
 }
 SETTLED_WINDOW = 50e-6
 
-# res_xhigh_po body coefficients of the kit's model card, which ngspice drops
+# res_xhigh_po body coefficients of the kit's combined model card, which
+# ngspice drops. The per-device card has tc1 = -1.47e-3 alone, so an estimate
+# with these errs towards more drift.
 CARD_TNOM = 25.0
 CARD_TC2 = 2.7e-6
 SHEET_OHMS = {"low": 1700.0, "typ": 2000.0, "high": 2300.0}

@@ -40,7 +40,7 @@ module luatic (
   real card_tc        = 0.0;        // 1 applies the card's res_xhigh_po coefficients
   real temperature    = 27.0;       // C
   real xhigh_share    = 0.5;        // share of R in res_xhigh_po
-  real tc1            = -2.47e-3;   // 1/K, from 25 C
+  real tc1            = -2.47e-3;   // 1/K, from 25 C, combined card at typical
   real tc2            = 2.7e-6;     // 1/K^2
 
   // ---------------------------------------------------------------------------

@@ -89,7 +89,7 @@ The table below gives the worst figure of each row and where it falls.
 | corner_frequency | 70 to 140 kHz | 79.866 kHz | ss_cold | extracted core | met |
 | trimmed_frequency | ±1% | +0.638% (code 55) | ff_hot, 27 C, 1.8 V | extracted core | met |
 | supply_sensitivity | 1% | 3.117%, and no figure at 105 C | ff_hot | extracted core | **open** |
-| temperature_drift | 12% | 8.00% (tt, ss_cold); no figure | ff_hot | extracted core, card coefficient applied | **open** |
+| temperature_drift | 12% | 8.00% (tt, ss_cold); no figure | ff_hot | extracted core, combined card's -2.47e-3/K applied, which overstates the drift if the per-device card's -1.47e-3/K holds (datasheet, section 6) | **open** |
 | mismatch_sigma | 0.01 | 0.0080 | tt, 30 samples | extracted core | met |
 | supply_current | 3 uA | 1.501 uA | tt | extracted core | met |
 | duty_cycle (stretch) | 48% to 52% | 49.70% | ff_hot | extracted core | met |
