@@ -16,21 +16,10 @@ rref    vrefs   vref    10k
 * ----------------------------------------------------------------------------
 * Bench bias
 * ----------------------------------------------------------------------------
-* The corner's VREF/R, as in core_loop: 0.5 V across the macro's own trim
-* string at code 25, copied into the IBIAS line by a current source of
-* 1 GOhm output resistance. The converter's own string is left out, because
-* its res_xhigh_po model can run off to its false state in a cut step.
-vrbias  rtop    0       0.5
-xres    vdd 0 rtop vdd 0 0 vdd vdd 0 luatic_vi_res
-fbias   ibias   0       vrbias  -1
-rbias   ibias   0       1g
-
-* diode-connected copy of the master mirror unit, four lvt 3.5/20 in series
-xd1     d1      ibias   vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xd2     d2      ibias   d1      vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xd3     d3      ibias   d2      vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xd4     ibias   ibias   d3      vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-cline   ibias   vdd     5p
+* The corner's VREF/R, as in core_loop. The converter itself is left out,
+* because its res_xhigh_po model can run off to its false state in a cut
+* step of the power-up.
+.include bench/bench_bias.spice
 
 * ramp copies, the same four devices on each ramp
 xa1     a1      ibias   vdd     vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -70,13 +59,16 @@ xfn     fnode   fon     vth     0   sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 xfp     fnode   foff    vth     vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-save v(vdd) v(vref) v(vth) v(arm) v(xlatch.outside)
+save v(vdd) v(vref) v(vth) v(arm) v(xlatch.outside) i(vrbias)
 tran 200n 370u uic
 
 * follower's own VTH, settled by about 100 us on the bench bias
 meas tran follow_v avg v(vth) from=140u to=150u
 meas tran vref_v avg v(vref) from=140u to=150u
 meas tran arm_held_v min v(arm) from=20u to=370u
+meas tran bias_current avg i(vrbias) from=140u to=150u
+let bias_na = -1e9*bias_current
+echo "bias_na = $&bias_na"
 meas tran before_v avg v(vth) from=130u to=140u
 let follower_offset_mv = 1000*(follow_v - vref_v)
 let follower_drift_mv = 1000*(follow_v - before_v)
