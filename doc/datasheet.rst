@@ -168,9 +168,9 @@ estimated wire loads, so a transistor figure is marked *extracted core*.
 
 Every row of the specification is listed below with its limit, its figure at
 each corner, its margin at the worst corner and its source. Each figure
-comes from one run of ``make check`` on a fresh clone of commit 04b57bf
-with SPARSE and trtol 3, called the sign-off run in the rest of this
-datasheet. A row that names fewer corners is run at those alone. The margin
+comes from one run of ``.ci/run`` (``make check``) on a fresh clone of
+commit d146fd1 with SPARSE and trtol 3, called the sign-off run in the rest
+of this datasheet. A row that names fewer corners is run at those alone. The margin
 is the distance from the worst figure to the nearest limit. A row marked
 open has a run without a figure, or a figure that a solver event moved, and
 stands in the sign-off's pending list (section 11).
@@ -188,50 +188,50 @@ stands in the sign-off's pending list (section 11).
      - Source
    * - Frequency at code 25, typical
      - 97 to 103 kHz
-     - 99.608 kHz
+     - 99.591 kHz
      -
      -
-     - 2.61 kHz
+     - 2.59 kHz
      - extracted core
    * - Frequency at code 25, every corner
      - 70 to 140 kHz
-     - 99.608 kHz
-     - 79.866 kHz
-     - 126.92 kHz
-     - 9.87 kHz
+     - 99.591 kHz
+     - 79.881 kHz
+     - 126.94 kHz
+     - 9.88 kHz
      - extracted core
    * - Frequency error after trim, 27 C, 1.8 V
      - ±1%
-     - -0.392% (code 25)
-     - -0.233% (code 4)
-     - +0.638% (code 55)
-     - 0.36 points
-     - extracted core
+     - -0.409% (code 25)
+     - -0.236% (code 4)
+     - -0.836% (code 56)
+     - 0.16 points
+     - extracted core; a solver event moved the ff_hot search (section 11)
    * - Supply sensitivity, 1.62 V to 1.98 V, at -40 C, 27 C and 105 C
      - 1%
-     - 0.073%, 0.123%, 0.042%
-     - 0.193%, 0.061%, 0.155%
-     - 0.145%, **3.117%**, no figure
+     - 0.100%, **2.962%**, 0.048%
+     - 0.173%, 0.057%, 0.146%
+     - 0.127%, 0.007%, 0.056%
      - open (section 11)
      - extracted core
    * - Temperature drift, -40 C to 105 C, 1.8 V
      - 12%
-     - 6.91%
-     - 8.00%
-     - no figure
-     - open (section 11)
+     - 6.94%
+     - 7.97%
+     - 6.23%
+     - 4.03 points
      - extracted core with the combined card's res_xhigh_po coefficient,
        which overstates the drift if the per-device card holds (section 6)
    * - Frequency sigma over mean under mismatch, 30 samples
      - 0.01
-     - 0.0080
+     - 0.0054
      -
      -
-     - 0.0020
+     - 0.0046
      - extracted core, with device mismatch
    * - Supply current, 1.8 V, 27 C
      - 3.0 uA
-     - 1.501 uA (2.70 uW)
+     - 1.499 uA (2.70 uW)
      -
      -
      - 1.50 uA
@@ -245,17 +245,17 @@ stands in the sign-off's pending list (section 11).
      - extracted core
    * - EA phase margin, integrator with its real load
      - 60 deg
-     - 64.58 deg
+     - 64.56 deg
      - no figure
-     - 62.08 deg
+     - 62.04 deg
      - open (section 11)
      - extracted core
    * - EA phase margin, core alone with a bench bias (core configuration)
      - 60 deg
-     - 64.56 deg
-     - 67.26 deg
-     - 62.06 deg
-     - 2.06 deg
+     - 64.54 deg
+     - 67.24 deg
+     - 62.02 deg
+     - 2.02 deg
      - extracted core
    * - V-I loop phase margin
      - 60 deg
@@ -266,17 +266,17 @@ stands in the sign-off's pending list (section 11).
      - schematic
    * - First full-swing CLK edge after the supply ramp starts
      - 50 us
-     - 26.58 us
-     - 31.23 us
-     - 24.32 us
-     - 18.77 us
-     - extracted core
+     - 26.63 us
+     - 31.40 us
+     - 45.39 us
+     - 4.61 us
+     - extracted core; a solver event moved the ff_hot figure (section 11)
    * - Time to stay within 1% of the final frequency
      - 1000 us
-     - 94.8 us
-     - 113.8 us
-     - 61.6 us
-     - 886 us
+     - 100.7 us
+     - 120.7 us
+     - 57.5 us
+     - 879 us
      - extracted core
    * - V-I current within 1% of final after the supply settles
      - 40 us
@@ -289,7 +289,7 @@ stands in the sign-off's pending list (section 11).
      - ±2%
      - no figure
      - no figure
-     - +0.19%
+     - +0.17%
      - open (section 11)
      - model against extracted core
    * - Counts read by the self-checking bench
@@ -358,9 +358,9 @@ the design that no row of the specification reaches.
    * - Frequency 25 us to 75 us after a forced overrun of either ramp,
        against the frequency before
      - 1%
-     - 0.149%
-     - 0.167%
-     - 0.037%
+     - 0.033%
+     - 0.172%
+     - 0.020%
      - met
    * - Follower's VTH under ARM above the settling window's low edge, and
        the high edge above it, worst of 30 mismatch samples (window bench)
@@ -378,29 +378,29 @@ the design that no row of the specification reaches.
    * - Shortest phase over the settled median after a 1 us supply step or
        a 0.3 ms supply ramp, 1.62 V to 1.98 V
      - 0.6 or more
-     - 0.961
-     - 0.958
-     - 0.968
-     - met
+     - no figure
+     - 0.963
+     - 0.973
+     - open (section 11)
    * - Time to stay within 1% after a supply step or the ramp's end
      - 50 us
-     - 12.1 us
-     - 14.3 us
-     - 9.7 us
-     - met
+     - no figure
+     - 14.2 us
+     - 14.0 us
+     - open (section 11)
    * - Shortest phase over the settled median after a late reference, a
        dip to 1.0 V or a reset pulse ends
      - 0.6 or more
-     - 0.977
-     - 0.765
-     - 0.999
+     - 0.976
+     - 0.764
+     - 0.995
      - met
    * - Time to stay within 1% after the reference, the supply or RST_N
        returns
      - 1000 us
      - 42.0 us
-     - 87.0 us
-     - 50.1 us
+     - 87.3 us
+     - 35.8 us
      - met
    * - ARM while RST_N is low
      - 1.0 V or more
@@ -411,8 +411,8 @@ the design that no row of the specification reaches.
    * - Settling after a 1 ms ramp of VDD and VREF together
      - 1000 us
      - 0 us
-     - 1.8 us
-     - 2.0 us
+     - 1.9 us
+     - 4.2 us
      - met
    * - Ramp copy B against ramp copy A
      - ±1%
@@ -430,9 +430,10 @@ the design that no row of the specification reaches.
    * - Latch changes that no comparator edge or ARM explains, every
        transient bench
      - 0
-     - 0 in every nominal run; 2 in mismatch sample 11
+     - 2 in the supply run at 27 C and 2 in supply_step; 1 in mismatch
+       sample 14
      - 0
-     - 2 in the supply and trim runs at 27 C; no figure at 105 C
+     - 2 in the trim search
      - open (section 11)
    * - CLK edges while RST_N is low, or no CLK after it rises, model bench
      - 0
@@ -441,11 +442,9 @@ the design that no row of the specification reaches.
      -
      - met
 
-The window rows come from ``signoff sim signoff/luatic.toml window`` with
-30 samples at each corner, on the circuit of commit 2f95b9a (schematic latch,
-extracted core), not from the sign-off run. The bench holds the macro's
-core and latch under RST_N on a bench bias, reads the follower's VTH, and
-then sweeps VTH through the window and back at 3 mV/us.
+The window bench holds the macro's core and latch under RST_N on a bench
+bias, reads the follower's VTH, and then sweeps VTH through the window and
+back at 3 mV/us, in 30 mismatch samples at each corner.
 
 The supply current gives 2.70 uW at 1.8 V, against the 5.4 uW that the
 specification allows at typical. The trim codes are those of the trim
@@ -453,12 +452,13 @@ search, which runs the macro at code 25, moves to the code that the trim
 law gives and confirms it.
 
 Supply, reference and reset events behave as follows, from the supply_step
-and brownout benches of the sign-off run. A step of VDD between 1.62 V and
-1.98 V in 1 us, either way, leaves every phase at least 0.958 of the settled
-median, and the frequency stays within 1% of its settled value from 14.3 us
-after the step on (ss_cold). A 0.3 ms ramp from 1.62 V to 1.98 V moves no
-phase below 0.998 of the median and leaves the frequency within 1% at its
-end. The EA input pair sits in wells of its own on its tail, and every
+and brownout benches of the sign-off run. At ss_cold and ff_hot a step of
+VDD between 1.62 V and 1.98 V in 1 us, either way, leaves every phase at
+least 0.963 of the settled median, and the frequency stays within 1% of its
+settled value from 14.2 us after the step on (ss_cold). A 0.3 ms ramp from
+1.62 V to 1.98 V moves no phase below 0.999 of the median and leaves the
+frequency within 1% at its end. At tt the run has two latch changes that
+the solver made in the ramp and gives no figure (section 11). The EA input pair sits in wells of its own on its tail, and every
 capacitor that holds an analog state returns to VSS, so a supply step
 reaches neither SUM nor the follower gate.
 
@@ -468,7 +468,7 @@ and rises in 10 us, as in the brownout bench, the first phases are long,
 never short, and the frequency is within 1% by 87 us (ss_cold). A
 reference that rises faster can give a short phase, and one that rose in
 1 us did at ff_hot. After a dip of VDD to 1.0 V for 20 us the shortest phase
-is 0.765 of the median (ss_cold) and the frequency is within 1% by 47 us.
+is 0.764 of the median (ss_cold) and the frequency is within 1% by 47 us.
 RST_N low raises ARM within nanoseconds, which ends the running phase with
 CLK high, and after RST_N rises ARM is held until VTH has stayed near VREF
 for the hold time, so the first phases are whole and the frequency is
@@ -641,24 +641,25 @@ holds.
      - res_xhigh_po alone, estimated
      - res_xhigh_po share of R at -40 C, 27 C, 105 C
    * - tt
-     - 7.12%
-     - 2.09%
-     - 21.65%
+     - 6.94%
+     - 2.25%
+     - 21.45%
      - 0.508, 0.501, 0.489
    * - ss_cold
-     - 8.12%
-     - 2.01%
-     - 23.45%
+     - 7.97%
+     - 2.15%
+     - 23.28%
      - 0.519, 0.511, 0.500
    * - ff_hot
-     - 6.32%
-     - 2.27%
-     - 19.75%
+     - 6.23%
+     - 2.17%
+     - 19.88%
      - 0.498, 0.491, 0.480
 
 The model applies the same coefficients to its own temperature runs of the
-V-I converter (section 9). In the sign-off run it gives 7.12%, 8.11% and
-6.32% at tt, ss_cold and ff_hot, within 0.01 points of the drift bench.
+V-I converter (section 9). In the sign-off run it gives 6.32% at ff_hot,
+0.09 points above the drift bench, and no figure at tt and ss_cold, where
+its V-I block run finds a false operating point (section 11).
 Offset drift, switch resistance and hot leakage into the summing node are in
 the transistor runs. Only the resistor's coefficient is added.
 
@@ -832,7 +833,7 @@ transistor run lacks as well. The block runs are these.
 
 The block figures and the agreement at code 25 below are from the sign-off
 run of commit 1389042, on the earlier core. In the present sign-off run the
-model agrees within +0.19% at ff_hot, and its V-I block run finds a false
+model agrees within +0.17% at ff_hot, and its V-I block run finds a false
 operating point at tt and ss_cold (section 11). The timing capacitance read from the netlist's capacitors and wiring
 alone (1.192, 1.345 and 1.050 pF for ramp A) is 0.5% to 0.6% below the
 charge measurement, the rest being device capacitance on the ramp node.
@@ -945,23 +946,25 @@ with its reason.
 - Phase latch changes that the solver settles in one step. The 50 fF MIM
   capacitors on the latch nodes stay only for the solver, and even with
   them the sign-off run has latch changes that no comparator edge or ARM
-  explains at ff_hot and in mismatch samples at tt (section 4). Where they
-  fall inside a measuring window they move that row's figure, so those rows
-  stand open beside the changes themselves. No truncation, tolerance or
-  step setting tried removed them (Luatic design failures, section 3.13).
-- At ff_hot and 105 C the res_xhigh_po model ran off to 13 V in the supply
-  and drift runs at trtol 3, so supply sensitivity and temperature drift
-  have no figure there, and the truncation setting is not chosen yet.
+  explains in the supply and supply_step runs at tt, in the trim search at
+  ff_hot and in mismatch sample 14 at tt (section 4). Where they fall
+  inside a measuring window they move that row's figure, so supply
+  sensitivity and the supply-step rows stand open beside the changes
+  themselves. The same supply and supply_step runs at trtol 1 have no
+  change. In the startup run at ff_hot the INIT_SEEN latch fell in such a
+  step and moved the first edge from 24.3 us to 45.4 us, inside its limit.
+  No truncation setting is chosen yet (Luatic design failures, sections
+  3.13 and 3.21).
 - The model's block run of the V-I converter finds a false operating point
   at tt and ss_cold, so model agreement has a figure at ff_hot alone.
 - The EA loop bench finds a railed operating point at ss_cold, so the EA
   margin of the whole macro has no figure there. The core alone with a
-  bench bias gives 67.26 deg at ss_cold.
+  bench bias gives 67.24 deg at ss_cold.
 - The bias sense node of INIT has no hysteresis. INIT holds while VREF is
   absent through a detector of its own, but can toggle a few times while
   VREF ramps in, under one ARM pulse.
-- The sign-off takes about 45 minutes on 8 cores, against the 30 minutes
-  it may take.
+- The sign-off took 84 minutes on 8 cores in the sign-off run, against the
+  30 minutes it may take.
 - The jitter estimate was rerun at tt alone on the new comparators and EA
   (section 8).
 - The V-I converter and the latch are not drawn, so the macro's area is not

@@ -76,48 +76,51 @@ it to the oscillator, and no transistor bench runs it.
 
 ## 2. Results
 
-Every figure below comes from one run of `make check` on a fresh clone of
-commit 04b57bf (SPARSE, trtol 3), with luatic_core as its extracted layout
-and luatic_vi and luatic_latch as schematics. The Luatic datasheet, section
-4, gives each row at every corner with its margin and its source.
+Every figure below comes from one run of `.ci/run` (`make check`) on a
+fresh clone of commit d146fd1 (SPARSE, trtol 3), with luatic_core as its
+extracted layout and luatic_vi and luatic_latch as schematics. The Luatic
+datasheet, section 4, gives each row at every corner with its margin and
+its source.
 
 The table below gives the worst figure of each row and where it falls.
 
 | Row | Limit | Worst figure | At | Source | Status |
 |-----|-------|--------------|----|--------|--------|
-| typical_frequency | 97 to 103 kHz | 99.608 kHz | tt | extracted core | met |
-| corner_frequency | 70 to 140 kHz | 79.866 kHz | ss_cold | extracted core | met |
-| trimmed_frequency | ±1% | +0.638% (code 55) | ff_hot, 27 C, 1.8 V | extracted core | met |
-| supply_sensitivity | 1% | 3.117%, and no figure at 105 C | ff_hot | extracted core | **open** |
-| temperature_drift | 12% | 8.00% (tt, ss_cold); no figure | ff_hot | extracted core, combined card's -2.47e-3/K applied, which overstates the drift if the per-device card's -1.47e-3/K holds (datasheet, section 6) | **open** |
-| mismatch_sigma | 0.01 | 0.0080 | tt, 30 samples | extracted core | met |
-| supply_current | 3 uA | 1.501 uA | tt | extracted core | met |
+| typical_frequency | 97 to 103 kHz | 99.591 kHz | tt | extracted core | met |
+| corner_frequency | 70 to 140 kHz | 79.881 kHz | ss_cold | extracted core | met |
+| trimmed_frequency | ±1% | -0.836% (code 56) | ff_hot, 27 C, 1.8 V | extracted core | met |
+| supply_sensitivity | 1% | 2.962% | tt, 27 C | extracted core | **open** |
+| temperature_drift | 12% | 7.97% | ss_cold | extracted core, combined card's -2.47e-3/K applied, which overstates the drift if the per-device card's -1.47e-3/K holds (datasheet, section 6) | met |
+| mismatch_sigma | 0.01 | 0.0054 | tt, 30 samples | extracted core | met |
+| supply_current | 3 uA | 1.499 uA | tt | extracted core | met |
 | duty_cycle (stretch) | 48% to 52% | 49.70% | ff_hot | extracted core | met |
-| ea_phase_margin | 60 deg | 62.08 deg; no figure | ff_hot; ss_cold | extracted core | **open** |
+| ea_phase_margin | 60 deg | 62.04 deg; no figure | ff_hot; ss_cold | extracted core | **open** |
 | vi_phase_margin | 60 deg | 69.68 deg | ff_hot | schematic | met |
-| startup_first_edge | 50 us | 31.23 us | ss_cold | extracted core | met |
-| startup_settling | 1000 us | 113.8 us | ss_cold | extracted core | met |
+| startup_first_edge | 50 us | 45.39 us | ff_hot | extracted core | met |
+| startup_settling | 1000 us | 120.7 us | ss_cold | extracted core | met |
 | bias_startup | 40 us | 27.85 us | ff_hot | schematic | met |
-| model_agreement | ±2% | +0.19%; no figure | ff_hot; tt, ss_cold | model against extracted core | **open** |
+| model_agreement | ±2% | +0.17%; no figure | ff_hot; tt, ss_cold | model against extracted core | **open** |
 | logic_reads | 5 or more | 6 | | model and RTL | met |
 | logic_count_misses | 0 | 0 | | model and RTL | met |
 | logic_reset_unknowns | 0 | 0 | | RTL | met |
 | flow_violations | 0 | 0 | | routed test logic | met |
 | flow_setup_slack | 0 ns or more | 48.86 ns | slow and fast | routed test logic | met |
 | flow_hold_slack | 0 ns or more | 0.289 ns | slow and fast | routed test logic | met |
-| core_ea_phase_margin (core) | 60 deg | 62.06 deg | ff_hot | extracted core alone | met |
-| overrun_recovery (own) | 1% | 0.167% | ss_cold | extracted core | met |
-| supply_step rows (own) | phase 0.6, 50 us | 0.958, 14.3 us | ss_cold | extracted core | met |
-| brownout rows (own) | phase 0.6, 1000 us | 0.765, 87.0 us | ss_cold | extracted core | met |
-| unexplained latch changes (own) | 0 | 2 | ff_hot supply and trim, tt sample 11 | extracted core | **open** |
+| core_ea_phase_margin (core) | 60 deg | 62.02 deg | ff_hot | extracted core alone | met |
+| overrun_recovery (own) | 1% | 0.172% | ss_cold | extracted core | met |
+| window rows (own) | 25 mV, 8 mV sigma | 36.1 mV, 5.30 mV | ss_cold, 30 samples | extracted core | met |
+| supply_step rows (own) | phase 0.6, 50 us | 0.963, 14.2 us; no figure | ss_cold; tt | extracted core | **open** |
+| brownout rows (own) | phase 0.6, 1000 us | 0.764, 87.3 us | ss_cold | extracted core | met |
+| unexplained latch changes (own) | 0 | 2 | tt supply and supply_step, ff_hot trim, tt sample 14 | extracted core | **open** |
 
-The run ended in SIGNOFF FAIL, because it was made to learn what fails at
-trtol 3: the rows marked open now stand in `signoff/pending` with their
-reasons, so the same run ends in SIGNOFF OPEN. The core's configuration
-ended in SIGNOFF PASS. At ff_hot and 105 C the res_xhigh_po model ran off
-to 13 V in the supply and drift runs, and the latch changes are the
-solver's (Luatic design failures, sections 3.13 and 3.20). Each design
-failure with its cause, fix and run is kept in Luatic design failures.
+The run ended in SIGNOFF OPEN: every row that failed stands in
+`signoff/pending` with its reason. The core's configuration ended in
+SIGNOFF PASS. The latch changes are the solver's. They moved the supply
+figure at tt, the supply-step figures at tt, the trim search at ff_hot and
+the first edge at ff_hot, which read 24.3 us in the run of commit 04b57bf.
+The same supply and supply-step runs at trtol 1 have no change (Luatic
+design failures, sections 3.13 and 3.21). Each design failure with its cause, fix
+and run is kept in Luatic design failures.
 
 ## 3. Use
 
@@ -165,38 +168,39 @@ run's CPU time.
 
 | Bench       | Runs | Wall time of one run (least, median, most) | Note |
 |-------------|------|--------------------------------------------|------|
-| osc         | 33   | 157 s, 178 s, 217 s                         | 0.3 ms, three corners and 30 samples at tt |
-| supply      | 9    | 295 s, 337 s, 621 s                         | 0.6 ms, three temperatures at each corner |
-| drift       | 3    | 410 s, 496 s, 657 s                         | three 0.3 ms runs in one deck |
-| supply_step | 3    | 406 s, 426 s, 508 s                         | 0.79 ms, supply ramp and two steps |
-| brownout    | 3    | 323 s, 391 s, 441 s                         | 0.8 ms, late reference, dip, RST_N pulse |
-| slow_ramp   | 3    | 347 s, 520 s, 535 s                         | 1.25 ms, 1 ms ramp of VDD and VREF |
-| startup     | 3    | 354 s, 406 s, 480 s                         | 0.7 ms |
-| trim        | 3    | 175 s, 340 s, 567 s                         | one to three 0.3 ms runs |
-| model       | 3    | 2 s, 5 s, 294 s                             | block runs, the model and one 0.3 ms run (two stopped early) |
-| overrun     | 3    | 171 s, 207 s, 245 s                         | 0.4 ms |
-| flow        | 1    | 87 s                                        | stock OpenROAD flow, OpenSTA at two corners |
-| logic       | 1    | 70 s                                        | Icarus, reads, reset hold and reset test |
-| vi_start    | 3    | 6 s, 6 s, 52 s                              | fast and slow supply ramps |
-| ea_loop     | 3    | 9 s, 14 s, 26 s                             | settling transient, then AC, four cases |
-| vi_loop     | 3    | 1 s, 2 s, 3 s                               | AC |
+| osc         | 33   | 229 s, 367 s, 480 s                         | 0.3 ms, three corners and 30 samples at tt |
+| supply      | 9    | 490 s, 648 s, 1328 s                        | 0.6 ms, three temperatures at each corner |
+| drift       | 3    | 866 s, 897 s, 1472 s                        | three 0.3 ms runs in one deck |
+| supply_step | 3    | 904 s, 927 s, 1181 s                        | 0.79 ms, supply ramp and two steps |
+| brownout    | 3    | 739 s, 924 s, 1009 s                        | 0.8 ms, late reference, dip, RST_N pulse |
+| slow_ramp   | 3    | 801 s, 1034 s, 1178 s                       | 1.25 ms, 1 ms ramp of VDD and VREF |
+| startup     | 3    | 770 s, 798 s, 1008 s                        | 0.7 ms |
+| trim        | 3    | 272 s, 475 s, 1099 s                        | one to three 0.3 ms runs |
+| model       | 3    | 2 s, 5 s, 525 s                             | block runs, the model and one 0.3 ms run (two stopped early) |
+| overrun     | 3    | 383 s, 470 s, 559 s                         | 0.4 ms |
+| window      | 93   | 9 s, 18 s, 32 s                             | 0.37 ms of core and latch under RST_N, 30 samples at each corner |
+| flow        | 1    | 112 s                                       | stock OpenROAD flow, OpenSTA at two corners |
+| logic       | 1    | 75 s                                        | Icarus, reads, reset hold and reset test |
+| vi_start    | 3    | 5 s, 7 s, 59 s                              | fast and slow supply ramps |
+| ea_loop     | 3    | 9 s, 17 s, 34 s                             | settling transient, then AC, four cases |
+| vi_loop     | 3    | 1 s, 2 s, 5 s                               | AC |
 
-The luatic configuration took 2559 s of wall time and the core's 10 s, run
+The luatic configuration took 5063 s of wall time and the core's 14 s, run
 side by side, as `build/signoff-run-*.log` records; the runs alone add up
-to about 17,000 CPU-s. This is over the 30 minutes that the sign-off may
-take, which `signoff/pending` lists. The configuration uses trtol 3
+to about 38,900 s of wall time. The same runs took about twice as long as
+in the run of commit 04b57bf (2559 s, about 17,000 s), and the window
+bench adds 1,679 s of them. This is over the 30 minutes that the sign-off
+may take, which `signoff/pending` lists. The configuration uses trtol 3
 (`[spice]` options), because ngspice's default of 7 accepts a step across
 which the phase latch has jumped state, and trtol 1 and reltol 1e-4 moved
 the osc figures by under a tenth of their margins (Luatic design failures,
 section 3.19).
 
 Each planted fault is a patch that signoff applies to a copy of the project,
-and each must fail its row. In the run of section 2, ramp_copy_length,
-logic_count_wrap and layout_cd_via were caught. The patch of vi_comp_cap no
-longer applied to the converter, whose compensation now returns to VSS
-alone; it was made again, and on a patched copy `signoff sim
-signoff/luatic.toml vi_loop` read 47.6, 52.8 and 42.1 deg at tt, ss_cold
-and ff_hot, below the 60 deg of vi_phase_margin.
+and each must fail its row. In the run of section 2 every one was caught:
+vi_comp_cap by vi_phase_margin (42.13 deg at ff_hot), ramp_copy_length by
+vi_start_copy_match (-25.0%), logic_count_wrap by logic_count_misses, and
+layout_cd_via by the core's LVS.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
