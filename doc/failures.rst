@@ -739,7 +739,7 @@ and is listed in ``signoff/pending``. Runs: ``make signoff`` twice, and run
 folders rerun with each solver.
 
 The CI run of commit d146fd1 took 5063 s for the luatic configuration. Its
-runs took about twice as long as those of commit 04b57bf (osc at tt 367 s
+runs took about twice as long as those of commit 04b57bf (osc 367 s
 against 178 s at the median), about 38,900 s in all, of which the new
 window bench took 1,679 s. Run: ``.ci/run`` on a fresh clone of d146fd1.
 
