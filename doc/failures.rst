@@ -345,7 +345,8 @@ VREF side mirrored by three diode units of its own, the pair is 5.6/2 um
 and the units 1/8 um. The low and high margins are 47.2 mV and 50.9 mV at
 ss_cold (mean of 30 samples, sigma 5.0 mV and 5.3 mV, worst 36.1 mV and
 39.8 mV), against 55.7/59.1 mV at tt and 63.8/67.4 mV at ff_hot. The
-follower's offset is within 2.9 mV in every sample. The pair leaves about
+follower's offset is within 2.9 mV in every sample. The nominal run at tt
+at reltol 1e-4 with a 5 ns step moved both margins by under 0.1 mV. The pair leaves about
 16 fF on VTH while ARM is low, which the loop benches now carry and which
 moved the EA margin by 0.04 deg at ff_hot. Runs: ``signoff sim
 signoff/luatic.toml window --corner tt,ss_cold,ff_hot --samples 30`` on
