@@ -47,10 +47,10 @@ cclk    clk     0       200f
 * ----------------------------------------------------------------------------
 * Threshold forcing
 * ----------------------------------------------------------------------------
-* A kit transmission gate, open until 150 us while the bias and the follower settle, then
-* closed onto a source that sweeps VTH from 0.35 V to 0.65 V and back at
-* 3 mV/us. The EA's output stage passes well under 1 uA, and VTH is read on
-* its own node, so the fight does not enter the edges.
+* A kit transmission gate, open until 150 us while the bias and the follower
+* settle, then closed onto a source that sweeps VTH from 0.35 V to 0.65 V
+* and back at 3 mV/us. The EA fights the source, so the edges are read on
+* VTH itself and not on the source.
 vforce  fsrc    0       pwl(0 0 150u 0.35 170u 0.35 270u 0.65 370u 0.35)
 rforce  fsrc    fnode   1k
 vgate   fon     0       pwl(0 0 150u 0 150.1u {vdd})

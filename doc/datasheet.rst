@@ -170,8 +170,8 @@ Every row of the specification is listed below with its limit, its figure at
 each corner, its margin at the worst corner and its source. Each figure
 comes from one run of ``.ci/run`` (``make check``) on a fresh clone of
 commit d146fd1 with SPARSE and trtol 3, called the sign-off run in the rest
-of this datasheet. A row that names fewer corners is run at those alone. The margin
-is the distance from the worst figure to the nearest limit. A row marked
+of this datasheet. A row that names fewer corners is run at those alone.
+The margin is the distance from the worst figure to the nearest limit. A row marked
 open has a run without a figure, or a figure that a solver event moved, and
 stands in the sign-off's pending list (section 11).
 
@@ -617,10 +617,9 @@ less, and no run has judged an uncompensated res_xhigh_po against the 12%
 limit with that coefficient. R is built as res_xhigh_po in series with
 res_high_po (+0.514e-3/K, which ngspice keeps) in the same ratio in every
 part of the trim string, and the coefficient of R does not move with the
-code. This is the resistor
-temperature compensation that the specification places later. It departs
-from a res_xhigh_po resistor alone, since about half of VREF falls across
-res_high_po.
+code. This is the resistor temperature compensation that the specification
+places later. It departs from a res_xhigh_po resistor alone, since about
+half of VREF falls across res_high_po.
 
 The drift bench runs the macro at -40 C, 27 C and 105 C, measures in each
 run the share of the voltage across R that falls on res_xhigh_po, and

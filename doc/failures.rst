@@ -334,8 +334,8 @@ plus its own offset. The window's low edge compared a third of the VTH
 side's current against one tail copy. At that 3:1 point the larger current
 moves four times as far in the gate voltage for a copy's error as the
 smaller one, and the pair (0.7 um²) and diode units (2 um²) were small.
-The window bench gave edge margins of 24 mV to 25 mV sigma on the low side
-and 18 mV on the high side, and at ss_cold sample 2 the low edge lay
+The window bench gave margins with a sigma of 24 mV to 25 mV on the low
+side and 18 mV on the high side, and at ss_cold sample 2 the low edge lay
 0.37 mV above the follower's VTH, so that part would hold ARM for good
 after its first RST_N pulse or overrun. Power-up did not show it, because
 the INIT path runs the hold timer from the request alone.
@@ -346,9 +346,9 @@ and the units 1/8 um. The low and high margins are 47.2 mV and 50.9 mV at
 ss_cold (mean of 30 samples, sigma 5.0 mV and 5.3 mV, worst 36.1 mV and
 39.8 mV), against 55.7/59.1 mV at tt and 63.8/67.4 mV at ff_hot. The
 follower's offset is within 2.9 mV in every sample. The nominal run at tt
-at reltol 1e-4 with a 5 ns step moved both margins by under 0.1 mV. The pair leaves about
-16 fF on VTH while ARM is low, which the loop benches now carry and which
-moved the EA margin by 0.04 deg at ff_hot. Runs: ``signoff sim
+at reltol 1e-4 with a 5 ns step moved both margins by under 0.1 mV. The
+pair leaves about 16 fF on VTH while ARM is low, which the loop benches now
+carry and which moved the EA margin by 0.04 deg at ff_hot. Runs: ``signoff sim
 signoff/luatic.toml window --corner tt,ss_cold,ff_hot --samples 30`` on
 the latch of commit 455afcf and of commit 2f95b9a (extracted core,
 schematic latch).
@@ -791,7 +791,7 @@ No truncation setting is chosen yet. Run: ``.ci/run`` on a fresh clone of
 The window change of section 2.14 adds no current while ARM is low, but
 it changes the netlist, and with it the solver's steps. Each bench was run
 once at every corner with ``signoff sim`` on commit 2f95b9a (trtol 3), and
-three runs had latch changes in new places, each in a 4.62 ns step just
+four runs had latch changes in new places, each in a 4.62 ns step just
 after the snap of a transfer one-shot, with CMPA, CMPB and ARM low, as in
 section 3.13. The supply run at tt and 27 C had two at 1.98 V (523.89 us
 and 552.64 us), which gave a deviation of 2.962%. The supply_step run at
@@ -800,8 +800,8 @@ post found the frequency still outside its band at the down step and gave
 no figure. The trim search at ff_hot had two in its run at code 55, whose
 100.58 kHz led it to code 56 (-0.84%). Mismatch sample 14 of osc at tt had
 one at 217.38 us, where sample 11 had had two before. The same supply and
-supply_step
-runs at trtol 1 had no change and gave 0.1065% and 0.972 with 10.75 us.
+supply_step runs at trtol 1 had no change and gave 0.1065% and 0.972 with
+10.75 us.
 
 In the startup run at ff_hot, INIT fell in one 4.63 ns step at 14.06 us
 and the INIT_SEEN latch fell with it 1.75 ns later, although INIT_SEEN
@@ -813,8 +813,8 @@ changes does not see it, because ARM explains the held phase.
 The same runs lost none of the figures that had failed before: supply at
 ff_hot now reads 0.007% to 0.127% at the three temperatures with no false
 resistor state, and the drift runs 6.94%, 7.97% and 6.23% at tt, ss_cold
-and ff_hot with no change. None of these figures is yet the circuit's,
-since a tighter setting moves them, and the truncation setting stays open.
+and ff_hot with no change. These figures rest on the same solver setting,
+no tighter run of them was made, and the truncation setting stays open.
 
 4. Model
 ========

@@ -119,8 +119,8 @@ SIGNOFF PASS. The latch changes are the solver's. They moved the supply
 figure at tt, the supply-step figures at tt, the trim search at ff_hot and
 the first edge at ff_hot, which read 24.3 us in the run of commit 04b57bf.
 The same supply and supply-step runs at trtol 1 have no change (Luatic
-design failures, sections 3.13 and 3.21). Each design failure with its cause, fix
-and run is kept in Luatic design failures.
+design failures, sections 3.13 and 3.21). Each design failure with its
+cause, fix and run is kept in Luatic design failures.
 
 ## 3. Use
 
